@@ -1,4 +1,4 @@
-* rf: falling trip shift under 0.5 V peak CW at 100 MHz
+* rf: falling trip shift under CW at the pin, 0.5 V peak at 100 MHz unless vpk and frf say otherwise
 
 xdivider vmon tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 bor kick 0 divider
 xfilters tap4 vref inp_lp inn_lp ctrlp ctrln gatep gaten 0 filters

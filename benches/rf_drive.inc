@@ -1,4 +1,4 @@
-.param arf=0 known=0 bump=0
+.param arf=0 known=0 bump=0 vpk=0.5 frf=100meg
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -6,11 +6,15 @@ vref refsrc 0 {vref + 0.005 * bump}
 rref refsrc vref 1k
 vknown knownflag 0 {known}
 rknown knownflag 0 1meg
+vpeak peakflag 0 {vpk}
+rpeak peakflag 0 1meg
+vfreq freqflag 0 {frf}
+rfreq freqflag 0 1meg
 
 * BIAS TEE
 vmon dcsrc 0 1.10
 lfeed dcsrc vmon 1u
-vcw cwsrc 0 dc 0 ac 1 sin(0 {arf} 100meg 0 0)
+vcw cwsrc 0 dc 0 ac 1 sin(0 {arf} {frf} 0 0)
 rcw cwsrc cwout 50
 ccw cwout vmon 10n
 
@@ -21,7 +25,7 @@ vkick kicksrc 0 {vdd}
 rkick kicksrc kick 1k
 
 .control
-save v(vmon) v(outp) v(outn) v(knownflag)
+save v(vmon) v(outp) v(outn) v(knownflag) v(peakflag) v(freqflag)
 
 * GAIN AND LINEAR WINDOW
 dc vmon 1.00 1.20 0.002
@@ -31,6 +35,12 @@ meas dc out_lo find out at=1.09
 meas dc out_hi find out at=1.11
 let gain = (out_hi - out_lo) / 0.02
 let known_flag = v(knownflag)[0]
+let peak_v = v(peakflag)[0]
+let freq = v(freqflag)[0]
+let step = 0.05 / freq
+if step gt 0.2n
+  let step = 0.2n
+end
 let top = 50
 while top lt length(out) - 1
   if abs(slope[top + 1]) lt 0.8 * abs(gain)
@@ -52,16 +62,19 @@ set gain = $&gain
 set window_low = $&window_low
 set window_high = $&window_high
 set known_flag = $&known_flag
+set peak_v = $&peak_v
+set freq = $&freq
+set step = $&step
 
-* CW AMPLITUDE FOR 0.5 V PEAK AT THE PIN
-ac lin 1 100meg 100meg
-let cw_amplitude = 0.5 / mag(v(vmon))
+* CW AMPLITUDE FOR THE STATED PEAK AT THE PIN
+ac lin 1 $freq $freq
+let cw_amplitude = $peak_v / mag(v(vmon))
 print cw_amplitude
 let drive = cw_amplitude * (1 - $known_flag)
 set drive = $&drive
 
 * WITHOUT CW
-tran 0.2n 5u
+tran $step 5u
 let out = v(outp) - v(outn)
 meas tran mean_off avg out from=3u to=5u
 set mean_off = $&mean_off
@@ -70,7 +83,7 @@ set mean_off = $&mean_off
 alterparam arf=$drive
 alterparam bump=$known_flag
 reset
-tran 0.2n 5u
+tran $step 5u
 let out = v(outp) - v(outn)
 meas tran mean_on avg out from=3u to=5u
 meas tran vmon_max max v(vmon) from=3u to=5u

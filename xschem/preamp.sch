@@ -50,22 +50,22 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MS1 l=6u w=6u ng=1 m=1 model=s
 C {lab_pin.sym} 180 -300 0 0 {name=l5 lab=GATEP}
 C {lab_pin.sym} 220 -330 0 1 {name=l6 lab=TM}
 C {lab_pin.sym} 220 -270 0 1 {name=l7 lab=S1}
-C {lab_pin.sym} 220 -300 0 1 {name=l8 lab=TM}
+C {lab_pin.sym} 220 -300 0 1 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MS2 l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -300 0 0 {name=l9 lab=GATEN}
 C {lab_pin.sym} 420 -330 0 1 {name=l10 lab=TM}
 C {lab_pin.sym} 420 -270 0 1 {name=l11 lab=S2}
-C {lab_pin.sym} 420 -300 0 1 {name=l12 lab=TM}
+C {lab_pin.sym} 420 -300 0 1 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=M1 l=5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 0 {name=l13 lab=INP}
 C {lab_pin.sym} 220 -230 0 1 {name=l14 lab=S1}
 C {lab_pin.sym} 220 -170 0 1 {name=l15 lab=OUTP}
-C {lab_pin.sym} 220 -200 0 1 {name=l16 lab=S1}
+C {lab_pin.sym} 220 -200 0 1 {name=l16 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M2 l=5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l17 lab=INN}
 C {lab_pin.sym} 420 -230 0 1 {name=l18 lab=S2}
 C {lab_pin.sym} 420 -170 0 1 {name=l19 lab=OUTN}
-C {lab_pin.sym} 420 -200 0 1 {name=l20 lab=S2}
+C {lab_pin.sym} 420 -200 0 1 {name=l20 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -80 0 0 {name=MN1 l=16u w=48u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -80 0 0 {name=l21 lab=OUTN}
 C {lab_pin.sym} 220 -110 0 1 {name=l22 lab=OUTP}
@@ -103,22 +103,22 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MS1P l=6u w=6u ng=1 m=1 model
 C {lab_pin.sym} 1180 -300 0 0 {name=l45 lab=GATEP}
 C {lab_pin.sym} 1220 -330 0 1 {name=l46 lab=TP}
 C {lab_pin.sym} 1220 -270 0 1 {name=l47 lab=S1P}
-C {lab_pin.sym} 1220 -300 0 1 {name=l48 lab=TP}
+C {lab_pin.sym} 1220 -300 0 1 {name=l48 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MS2P l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -300 0 0 {name=l49 lab=VBS}
 C {lab_pin.sym} 1420 -330 0 1 {name=l50 lab=TP}
 C {lab_pin.sym} 1420 -270 0 1 {name=l51 lab=S2P}
-C {lab_pin.sym} 1420 -300 0 1 {name=l52 lab=TP}
+C {lab_pin.sym} 1420 -300 0 1 {name=l52 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=M1P l=5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -200 0 0 {name=l53 lab=INP}
 C {lab_pin.sym} 1220 -230 0 1 {name=l54 lab=S1P}
 C {lab_pin.sym} 1220 -170 0 1 {name=l55 lab=CTRLP}
-C {lab_pin.sym} 1220 -200 0 1 {name=l56 lab=S1P}
+C {lab_pin.sym} 1220 -200 0 1 {name=l56 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=M2P l=5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -200 0 0 {name=l57 lab=INP_LP}
 C {lab_pin.sym} 1420 -230 0 1 {name=l58 lab=S2P}
 C {lab_pin.sym} 1420 -170 0 1 {name=l59 lab=DP}
-C {lab_pin.sym} 1420 -200 0 1 {name=l60 lab=S2P}
+C {lab_pin.sym} 1420 -200 0 1 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -80 0 0 {name=MN1P l=16u w=48u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -80 0 0 {name=l61 lab=DP}
 C {lab_pin.sym} 1220 -110 0 1 {name=l62 lab=CTRLP}
@@ -150,22 +150,22 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -300 0 0 {name=MS1N l=6u w=6u ng=1 m=1 model
 C {lab_pin.sym} 2180 -300 0 0 {name=l85 lab=GATEN}
 C {lab_pin.sym} 2220 -330 0 1 {name=l86 lab=TN}
 C {lab_pin.sym} 2220 -270 0 1 {name=l87 lab=S1N}
-C {lab_pin.sym} 2220 -300 0 1 {name=l88 lab=TN}
+C {lab_pin.sym} 2220 -300 0 1 {name=l88 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -300 0 0 {name=MS2N l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -300 0 0 {name=l89 lab=VBS}
 C {lab_pin.sym} 2420 -330 0 1 {name=l90 lab=TN}
 C {lab_pin.sym} 2420 -270 0 1 {name=l91 lab=S2N}
-C {lab_pin.sym} 2420 -300 0 1 {name=l92 lab=TN}
+C {lab_pin.sym} 2420 -300 0 1 {name=l92 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -200 0 0 {name=M1N l=5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 -200 0 0 {name=l93 lab=INN}
 C {lab_pin.sym} 2220 -230 0 1 {name=l94 lab=S1N}
 C {lab_pin.sym} 2220 -170 0 1 {name=l95 lab=CTRLN}
-C {lab_pin.sym} 2220 -200 0 1 {name=l96 lab=S1N}
+C {lab_pin.sym} 2220 -200 0 1 {name=l96 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -200 0 0 {name=M2N l=5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -200 0 0 {name=l97 lab=INN_LP}
 C {lab_pin.sym} 2420 -230 0 1 {name=l98 lab=S2N}
 C {lab_pin.sym} 2420 -170 0 1 {name=l99 lab=DN}
-C {lab_pin.sym} 2420 -200 0 1 {name=l100 lab=S2N}
+C {lab_pin.sym} 2420 -200 0 1 {name=l100 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -80 0 0 {name=MN1N l=16u w=48u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 -80 0 0 {name=l101 lab=DN}
 C {lab_pin.sym} 2220 -110 0 1 {name=l102 lab=CTRLN}
@@ -197,12 +197,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -250 0 0 {name=MR l=5u w=7u ng=1 m=1 model=s
 C {lab_pin.sym} 3180 -250 0 0 {name=l125 lab=INN}
 C {lab_pin.sym} 3220 -280 0 1 {name=l126 lab=X}
 C {lab_pin.sym} 3220 -220 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 3220 -250 0 1 {name=l128 lab=X}
+C {lab_pin.sym} 3220 -250 0 1 {name=l128 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -250 0 0 {name=MD l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 -250 0 0 {name=l129 lab=VBS}
 C {lab_pin.sym} 3420 -280 0 1 {name=l130 lab=X}
 C {lab_pin.sym} 3420 -220 0 1 {name=l131 lab=VBS}
-C {lab_pin.sym} 3420 -250 0 1 {name=l132 lab=X}
+C {lab_pin.sym} 3420 -250 0 1 {name=l132 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -400 0 0 {name=MY l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3580 -400 0 0 {name=l133 lab=VBP}
 C {lab_pin.sym} 3620 -430 0 1 {name=l134 lab=VDD}
