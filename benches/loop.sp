@@ -1,6 +1,6 @@
 * loop: replica loop stability by Tian probes at CTRL, and the CTRL excursion under 1 V peak CW at 30 MHz
 
-.param vp_ac=0 ip_ac=0 vn_ac=0 in_ac=0 arf=0
+.param vp_ac=0 ip_ac=0 vn_ac=0 in_ac=0 cw_ac=0 arf=0
 
 * SUPPLY, REFERENCE AND PIN
 vdd vdd 0 {vdd}
@@ -8,7 +8,7 @@ vref refsrc 0 {vref}
 rref refsrc vref 1k
 vmon dcsrc 0 1.10
 lfeed dcsrc vmon 1u
-vcw cwsrc 0 dc 0 sin(0 {arf} 30meg 0 0)
+vcw cwsrc 0 dc 0 ac {cw_ac} sin(0 {arf} 30meg 0 0)
 rcw cwsrc cwout 50
 ccw cwout vmon 10n
 vbor borsrc 0 0
@@ -76,9 +76,18 @@ let fu_ref_mhz = fu_ref / 1e6
 let pm_ref_deg = 180 + phase_ref
 print fu_ref_mhz pm_ref_deg dc_gain_ref
 
-* CTRL EXCURSION UNDER 1 V PEAK AT 30 MHZ
+* CW AMPLITUDE FOR 1 V PEAK AT THE PIN
 alterparam in_ac=0
-alterparam arf=1.0
+alterparam cw_ac=1
+reset
+ac lin 1 30meg 30meg
+let cw_amplitude = 1.0 / mag(v(vmon))
+print cw_amplitude
+set drive = $&cw_amplitude
+
+* CTRL EXCURSION UNDER 1 V PEAK AT 30 MHZ
+alterparam cw_ac=0
+alterparam arf=$drive
 reset
 tran 0.5n 5u
 meas tran vmon_max max v(vmon) from=4u to=5u

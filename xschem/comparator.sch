@@ -12,10 +12,9 @@ C {ipin.sym} -400 -310 0 0 {name=p4 lab=INN}
 C {opin.sym} -400 -280 0 1 {name=p5 lab=OUT}
 C {ipin.sym} -400 -250 0 0 {name=p6 lab=VBP}
 C {ipin.sym} -400 -220 0 0 {name=p7 lab=VBN}
-T {VBN is not used} -400 -160 0 0 0.2 0.2 {}
 T {FIRST STAGE} 0 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=4u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=VBP}
+C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=VBPL}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
@@ -48,7 +47,7 @@ C {lab_pin.sym} 420 -100 0 1 {name=l20 lab=VSS}
 T {diode on the INN side} 490 -110 0 0 0.2 0.2 {}
 T {SECOND STAGE} 800 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=M6 l=4u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -400 0 0 {name=l21 lab=VBP}
+C {lab_pin.sym} 780 -400 0 0 {name=l21 lab=VBPL}
 C {lab_pin.sym} 820 -430 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 820 -370 0 1 {name=l23 lab=OUT}
 C {lab_pin.sym} 820 -400 0 1 {name=l24 lab=VDD}
@@ -76,3 +75,23 @@ C {sg13g2_pr/cap_cpara.sym} 200 330 0 0 {name=C2 model=cparasitic C=10f spicepre
 C {lab_pin.sym} 200 300 0 1 {name=l35 lab=OUT}
 C {lab_pin.sym} 200 360 0 1 {name=l36 lab=VSS}
 T {route to the output cell} 220 320 0 0 0.2 0.2 {}
+T {LOCAL BIAS} 1200 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=M9 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -400 0 0 {name=l37 lab=VBPL}
+C {lab_pin.sym} 1220 -430 0 1 {name=l38 lab=VDD}
+C {lab_pin.sym} 1220 -370 0 1 {name=l39 lab=VBPL}
+C {lab_pin.sym} 1220 -400 0 1 {name=l40 lab=VDD}
+T {diode, as the bias cell's} 1290 -410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -100 0 0 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -100 0 0 {name=l41 lab=VBN}
+C {lab_pin.sym} 1220 -130 0 1 {name=l42 lab=VBPL}
+C {lab_pin.sym} 1220 -70 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1220 -100 0 1 {name=l44 lab=VSS}
+T {1 uA from VBN} 1290 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -250 0 0 {name=C3 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -280 0 0 {name=l45 lab=VBPL}
+C {lab_pin.sym} 1500 -220 0 0 {name=l46 lab=VDD}
+T {0.3 pF to VDD} 1590 -260 0 0 0.2 0.2 {}
+T {The output edge kicks the gates of M1 and M6 through their overlap
+and channel charge. A local mirror takes the kick, so it never reaches
+the shared VBP and the preamplifier tails.} 1200 50 0 0 0.2 0.2 {}

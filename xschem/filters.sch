@@ -9,8 +9,8 @@ T {GATE FILTERS} 600 -420 0 0 0.3 0.3 {}
 T {200k, light load on the tap} 20 -320 0 0 0.15 0.15 {}
 T {0.35 pF plus the M2P gate, 100 ns} 20 -220 0 0 0.15 0.15 {}
 T {equal to the tap side} 320 -220 0 0 0.15 0.15 {}
-T {second pole near 2 MHz} 620 -320 0 0 0.15 0.15 {}
-T {1.5 pF, keeps ripple off the MS gates} 620 -220 0 0 0.15 0.15 {}
+T {150k, second pole near 4 MHz} 620 -320 0 0 0.15 0.15 {}
+T {0.8 pF, most of the loop capacitance} 620 -220 0 0 0.15 0.15 {}
 T {wire loads} 1200 -350 0 0 0.15 0.15 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=INN}
@@ -33,16 +33,16 @@ C {lab_pin.sym} 300 -270 0 0 {name=l6 lab=INN_LP}
 C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CLPN model=cap_cmim w=15.3e-6 l=15.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -230 0 0 {name=l7 lab=INN_LP}
 C {lab_pin.sym} 300 -170 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=RGP w=0.5e-6 l=97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=RGP w=0.5e-6 l=290e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -330 0 0 {name=l9 lab=CTRLP}
 C {lab_pin.sym} 600 -270 0 0 {name=l10 lab=GATEP}
-C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CGP model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CGP model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 0 {name=l11 lab=GATEP}
 C {lab_pin.sym} 600 -170 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=RGN w=0.5e-6 l=97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=RGN w=0.5e-6 l=290e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -330 0 0 {name=l13 lab=CTRLN}
 C {lab_pin.sym} 900 -270 0 0 {name=l14 lab=GATEN}
-C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CGN model=cap_cmim w=31.6e-6 l=31.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CGN model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -230 0 0 {name=l15 lab=GATEN}
 C {lab_pin.sym} 900 -170 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 -300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}

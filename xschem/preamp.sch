@@ -9,8 +9,8 @@ T {REPLICA P} 1100 -520 0 0 0.3 0.3 {}
 T {REPLICA N} 2100 -520 0 0 0.3 0.3 {}
 T {VBS GENERATOR} 3100 -520 0 0 0.3 0.3 {}
 T {6 uA tail, six units} 360 -420 0 0 0.15 0.15 {}
-T {triode, near 66k, I*R near 0.2 V} 60 -340 0 0 0.15 0.15 {}
-T {100 um2, offset} 60 -240 0 0 0.15 0.15 {}
+T {triode, near 40k, body on VDD} 60 -340 0 0 0.15 0.15 {}
+T {100 um2, offset, body on VDD} 60 -240 0 0 0.15 0.15 {}
 T {mirror output, 770 um2 for offset and loop gain} 60 -120 0 0 0.15 0.15 {}
 T {diode on reference side} 460 -100 0 0 0.15 0.15 {}
 T {gain near 10, linear window} 620 -170 0 0 0.15 0.15 {}
@@ -19,12 +19,12 @@ T {copy of main tail} 1360 -420 0 0 0.15 0.15 {}
 T {same GATE as MS1} 1060 -340 0 0 0.15 0.15 {}
 T {sees the RF, as M1} 1060 -240 0 0 0.15 0.15 {}
 T {low-passed tap} 1460 -220 0 0 0.15 0.15 {}
-T {1 pF, loop crossover} 1620 -170 0 0 0.15 0.15 {}
+T {0.3 pF, with C_G sets 0.5 MHz} 1620 -170 0 0 0.15 0.15 {}
 T {wire loads as main} 1700 -350 0 0 0.15 0.15 {}
 T {same GATE as MS2} 2060 -340 0 0 0.15 0.15 {}
 T {2 uA, two units} 3260 -420 0 0 0.15 0.15 {}
 T {input device at 1 uA, copies the tail level} 3060 -290 0 0 0.15 0.15 {}
-T {narrow diode, sets MS overdrive} 3460 -270 0 0 0.15 0.15 {}
+T {diode, puts GATE near 0.6 V} 3460 -270 0 0 0.15 0.15 {}
 T {1 uA sink} 3260 -120 0 0 0.15 0.15 {}
 T {holds VBS against RF on MS2 gates} 3820 -170 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
@@ -46,12 +46,12 @@ C {lab_pin.sym} 280 -400 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 320 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 320 -370 0 1 {name=l3 lab=TM}
 C {lab_pin.sym} 320 -400 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MS1 l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=MS1 l=6u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -300 0 0 {name=l5 lab=GATEP}
 C {lab_pin.sym} 220 -330 0 1 {name=l6 lab=TM}
 C {lab_pin.sym} 220 -270 0 1 {name=l7 lab=S1}
 C {lab_pin.sym} 220 -300 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MS2 l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=MS2 l=6u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -300 0 0 {name=l9 lab=GATEN}
 C {lab_pin.sym} 420 -330 0 1 {name=l10 lab=TM}
 C {lab_pin.sym} 420 -270 0 1 {name=l11 lab=S2}
@@ -99,12 +99,12 @@ C {lab_pin.sym} 1280 -400 0 0 {name=l41 lab=VBP}
 C {lab_pin.sym} 1320 -430 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 1320 -370 0 1 {name=l43 lab=TP}
 C {lab_pin.sym} 1320 -400 0 1 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MS1P l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=MS1P l=6u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 0 {name=l45 lab=GATEP}
 C {lab_pin.sym} 1220 -330 0 1 {name=l46 lab=TP}
 C {lab_pin.sym} 1220 -270 0 1 {name=l47 lab=S1P}
 C {lab_pin.sym} 1220 -300 0 1 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MS2P l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -300 0 0 {name=MS2P l=6u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 -300 0 0 {name=l49 lab=VBS}
 C {lab_pin.sym} 1420 -330 0 1 {name=l50 lab=TP}
 C {lab_pin.sym} 1420 -270 0 1 {name=l51 lab=S2P}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1380 -80 0 0 {name=l65 lab=DP}
 C {lab_pin.sym} 1420 -110 0 1 {name=l66 lab=DP}
 C {lab_pin.sym} 1420 -50 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1420 -80 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 -150 0 0 {name=CCP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -150 0 0 {name=CCP model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -180 0 0 {name=l69 lab=CTRLP}
 C {lab_pin.sym} 1600 -120 0 0 {name=l70 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1700 -300 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
@@ -146,12 +146,12 @@ C {lab_pin.sym} 2280 -400 0 0 {name=l81 lab=VBP}
 C {lab_pin.sym} 2320 -430 0 1 {name=l82 lab=VDD}
 C {lab_pin.sym} 2320 -370 0 1 {name=l83 lab=TN}
 C {lab_pin.sym} 2320 -400 0 1 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -300 0 0 {name=MS1N l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -300 0 0 {name=MS1N l=6u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 -300 0 0 {name=l85 lab=GATEN}
 C {lab_pin.sym} 2220 -330 0 1 {name=l86 lab=TN}
 C {lab_pin.sym} 2220 -270 0 1 {name=l87 lab=S1N}
 C {lab_pin.sym} 2220 -300 0 1 {name=l88 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -300 0 0 {name=MS2N l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -300 0 0 {name=MS2N l=6u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -300 0 0 {name=l89 lab=VBS}
 C {lab_pin.sym} 2420 -330 0 1 {name=l90 lab=TN}
 C {lab_pin.sym} 2420 -270 0 1 {name=l91 lab=S2N}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 2380 -80 0 0 {name=l105 lab=DN}
 C {lab_pin.sym} 2420 -110 0 1 {name=l106 lab=DN}
 C {lab_pin.sym} 2420 -50 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 2420 -80 0 1 {name=l108 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2600 -150 0 0 {name=CCN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2600 -150 0 0 {name=CCN model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -180 0 0 {name=l109 lab=CTRLN}
 C {lab_pin.sym} 2600 -120 0 0 {name=l110 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2700 -300 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 3180 -250 0 0 {name=l125 lab=INN}
 C {lab_pin.sym} 3220 -280 0 1 {name=l126 lab=X}
 C {lab_pin.sym} 3220 -220 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 3220 -250 0 1 {name=l128 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -250 0 0 {name=MD l=3u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -250 0 0 {name=MD l=3u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3380 -250 0 0 {name=l129 lab=VBS}
 C {lab_pin.sym} 3420 -280 0 1 {name=l130 lab=X}
 C {lab_pin.sym} 3420 -220 0 1 {name=l131 lab=VBS}
