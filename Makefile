@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists sim test signoff unit kit clean
+.PHONY: all netlists gds picture sim test signoff unit kit clean
 
-all: netlists sim
+all: gds netlists sim
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds $(PDK)"; exit 1; }
@@ -22,6 +22,26 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc | kit
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
+
+gds: build/gds/preamp.gds
+
+# Magic writes rhigh without EXTBlock and nSD, so fix_rhigh.py adds them to the raw GDS
+build/gds/%.gds: layout/%.tcl layout/fix_rhigh.py | kit
+	@mkdir -p $(@D)
+	rm -f $@ $@.raw
+	GDS_OUT=$@.raw $(MAGIC) $< </dev/null >$(@D)/$*.magic.log 2>&1 || { tail -20 $(@D)/$*.magic.log; exit 1; }
+	@test -s $@.raw || { echo "Magic wrote no $@.raw, see $(@D)/$*.magic.log"; exit 1; }
+	$(KLAYOUT) -rd source=$@.raw -rd target=$@ -r layout/fix_rhigh.py
+	rm -f $@.raw
+
+picture: doc/preamp_layout.png
+
+doc/preamp_layout.png: build/gds/preamp.gds layout/plot.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/plot.py
 
 sim: netlists
 	signoff sim signoff/reuvmon.toml function --corner tt
