@@ -79,19 +79,14 @@ C {lab_pin.sym} 420 -80 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/rhigh.sym} 600 -150 0 0 {name=RO w=0.5e-6 l=560e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -180 0 0 {name=l29 lab=OUTP}
 C {lab_pin.sym} 600 -120 0 0 {name=l30 lab=OUTN}
-C {sg13g2_pr/cap_cpara.sym} 700 -300 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 700 -330 0 0 {name=l31 lab=TM}
 C {lab_pin.sym} 700 -270 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 760 -300 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 760 -330 0 0 {name=l33 lab=S1}
 C {lab_pin.sym} 760 -270 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 820 -300 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 0 {name=l35 lab=S2}
 C {lab_pin.sym} 820 -270 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 0 {name=l37 lab=OUTP}
 C {lab_pin.sym} 700 -70 0 0 {name=l38 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 760 -100 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 760 -130 0 0 {name=l39 lab=OUTN}
 C {lab_pin.sym} 760 -70 0 0 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=MTP l=4u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -132,13 +127,10 @@ C {lab_pin.sym} 1420 -80 0 1 {name=l68 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1600 -150 0 0 {name=CCP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -180 0 0 {name=l69 lab=CTRLP}
 C {lab_pin.sym} 1600 -120 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 -300 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1700 -330 0 0 {name=l71 lab=TP}
 C {lab_pin.sym} 1700 -270 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1760 -300 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1760 -330 0 0 {name=l73 lab=S1P}
 C {lab_pin.sym} 1760 -270 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1820 -300 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 0 {name=l75 lab=S2P}
 C {lab_pin.sym} 1820 -270 0 0 {name=l76 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -400 0 0 {name=MTN l=4u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -179,13 +171,10 @@ C {lab_pin.sym} 2420 -80 0 1 {name=l108 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2600 -150 0 0 {name=CCN model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -180 0 0 {name=l109 lab=CTRLN}
 C {lab_pin.sym} 2600 -120 0 0 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2700 -300 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2700 -330 0 0 {name=l111 lab=TN}
 C {lab_pin.sym} 2700 -270 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2760 -300 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2760 -330 0 0 {name=l113 lab=S1N}
 C {lab_pin.sym} 2760 -270 0 0 {name=l114 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2820 -300 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2820 -330 0 0 {name=l115 lab=S2N}
 C {lab_pin.sym} 2820 -270 0 0 {name=l116 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -400 0 0 {name=MX l=4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
