@@ -23,6 +23,10 @@ xpreamp vdd 0 tap4 vref inp_lp inn_lp outp outn ctrlp gatep ctrln gaten vbs vbp 
 xcomparator vdd 0 outn outp good vbp vbn comparator
 cgood good 0 20f
 xbias vdd 0 vbp vbn bias
+.include ../build/netlist/divider.spice
+.include ../build/netlist/filters.spice
+.include ../build/netlist/comparator.spice
+.include ../build/netlist/bias.spice
 
 * TIAN PROBES ON THE WIRES FROM CTRL TO THE GATE FILTERS
 vprobep ctrlp ctrlp_gate dc 0 ac {vp_ac}
