@@ -81,6 +81,7 @@ proc centroid {devices units} {
 # Every unit is an nf=1 device with gate heads at top and bottom. Terminals leave the row up on metal4
 # or down on metal2, so stubs from the rows above and below a channel never meet.
 set pins {}
+set span {}
 
 proc draw_unit {type name w l x y dirs override} {
     global nets pins
@@ -166,22 +167,29 @@ proc row_height {units} {
 
 # CHANNELS
 # tracks: net -> y. A channel is filled from its top edge down.
-proc channel {name top nets_in_order} {
+proc channel {name top nets_in_order {spacing ""}} {
     global track pitch margin
+    if {$spacing eq ""} { set spacing $pitch }
     set y [expr {$top - $margin}]
     foreach net $nets_in_order {
         dict set track $name $net $y
-        set y [expr {$y - $pitch}]
+        set y [expr {$y - $spacing}]
     }
-    return [expr {$y + $pitch - $margin}]
+    return [expr {$y + $spacing - $margin}]
 }
 
 # stubs from a row into the channel above (up) or below (down)
 proc connect {pins_of_row above below} {
-    global track
+    global track span
     foreach pin $pins_of_row {
         lassign $pin net dir x y
         set chan [expr {$dir eq "up" ? $above : $below}]
+        if {[dict exists $span $chan]} {
+            lassign [dict get $span $chan] x0 x1
+            dict set span $chan [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+        } else {
+            dict set span $chan [list $x $x]
+        }
         set ty [dict get $track $chan $net]
         if {$dir eq "up"} {
             via_stack metal2 metal4 $x $y
@@ -261,7 +269,8 @@ set y_tail [expr {$bottom - [half $tail_row]}]
 set bottom [channel tail_degen [expr {$y_tail - [half $tail_row]}] {TM TP TN GATEP GATEN VBS}]
 set y_degen [expr {$bottom - [half $degen_row]}]
 # Each source track has a neighbour on both sides at one pitch, so the six see the same surroundings.
-set bottom [channel sources [expr {$y_degen - [half $degen_row]}] {SHIELD_TOP S1 S1P S1N S2N S2P S2 SHIELD_BOTTOM}]
+# The wider pitch there keeps the coupling between source nodes down.
+set bottom [channel sources [expr {$y_degen - [half $degen_row]}] {SHIELD_TOP S1 S1P S1N S2N S2P S2 SHIELD_BOTTOM} 2.0]
 set y_input [expr {$bottom - [half $input_row]}]
 set bottom [channel drains [expr {$y_input - [half $input_row]}] {INP INN INP_LP INN_LP OUTP OUTN CTRLP DP CTRLN DN}]
 set y_well [expr {$y_input - [half $input_row] - 3.5}]
@@ -407,14 +416,19 @@ foreach name {CCP CCN CBS} chan {drains drains bias} net {CTRLP CTRLN VBS} {
 rect metal3 [expr {$col_right + 0.5}] [expr {$y_vss - 0.3}] [expr {$xt + 0.3}] [expr {$y_vss + 0.3}]
 
 # TRACKS
-# Every track in a core channel spans both bars, so main and replica tracks have one length.
+# Every track in a core channel spans all the stubs of that channel, so main and replica tracks have one
+# length. Only the shields run out to the VDD bars.
 foreach chan {top tail_degen sources drains} {
+    lassign [dict get $span $chan] x0 x1
+    set x0 [expr {$x0 - 0.2}]
+    set x_end [expr {$x1 + 0.2}]
     foreach net [dict keys [dict get $track $chan]] {
-        set x1 $col_right
+        set x1 $x_end
+        if {$net in {SHIELD_TOP SHIELD_BOTTOM}} { track_wire $chan $net [expr {$col_left - 0.5}] [expr {$col_right + 0.5}]; continue }
         if {[dict exists $spine $net]} { set x1 [dict get $spine $net] }
         if {$net in {GATEP GATEN INP INP_LP INN_LP}} { set x1 $x_label }
         if {[dict exists $exit $chan $net]} { set x1 [dict get $exit $chan $net] }
-        track_wire $chan $net $col_left $x1
+        track_wire $chan $net $x0 $x1
     }
 }
 foreach net [dict keys [dict get $track bias]] {
