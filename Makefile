@@ -52,10 +52,10 @@ unit:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlists unit signoff
+test: netlists gds unit signoff
 
 clean:
 	rm -rf build spec

@@ -85,7 +85,7 @@ set span {}
 
 proc draw_unit {type name w l x y dirs override} {
     global nets pins
-    sg13g2::sg13_hv_${type}_draw_at $w $l $x $y
+    place sg13_hv_$type [list w $w l $l nf 1 guard 0 topc 1 botc 1 viagate 0 doports 0] $x $y
     set sdx [expr {$l / 2.0 + 0.19}]
     set gate_y [expr {$w / 2.0 + 0.22}]
     if {$name eq "dummy"} {
@@ -123,14 +123,6 @@ proc place {generator parameters x y} {
     }
     box [um $x] [um $y] [um $x] [um $y]
     getcell $name child 0 0
-}
-
-proc sg13g2::sg13_hv_pmos_draw_at {w l x y} {
-    place sg13_hv_pmos [list w $w l $l nf 1 guard 0 topc 1 botc 1 viagate 0 doports 0] $x $y
-}
-
-proc sg13g2::sg13_hv_nmos_draw_at {w l x y} {
-    place sg13_hv_nmos [list w $w l $l nf 1 guard 0 topc 1 botc 1 viagate 0 doports 0] $x $y
 }
 
 # units: list of {name w l}, placed left to right from x0, or centred on x = 0 when x0 is empty
@@ -403,15 +395,16 @@ proc mim {name cx cy y_conn} {
     return [list $xs $xt]
 }
 
-set cap_pitch [expr {[dict get $size CCP w] + 1.2 + 7}]
-set x_cap [expr {$x_ro_end + 5 + [dict get $size CCP w] / 2.0 + 3.1}]
-set cx 0
+# each connection strip crosses its top plate 2 um inside the plate's upper edge
+set x_edge [expr {$x_ro_end + 2}]
 foreach name {CCP CCN CBS} chan {drains drains bias} net {CTRLP CTRLN VBS} {
+    set half_plate [expr {[dict get $size $name w] / 2.0 + 0.6}]
+    set cx [expr {$x_edge + 4.5 + $half_plate}]
     set y_conn [dict get $track $chan $net]
-    set cy [expr {$chan eq "bias" ? $y_conn - 8 : [dict get $track drains CTRLP] - 12}]
-    lassign [mim $name $x_cap $cy $y_conn] xs xt
+    set cy [expr {$y_conn - [dict get $size $name l] / 2.0 + 2}]
+    lassign [mim $name $cx $cy $y_conn] xs xt
     dict set exit $chan $net $xs
-    set x_cap [expr {$x_cap + $cap_pitch}]
+    set x_edge [expr {$cx + $half_plate + 2}]
 }
 rect metal3 [expr {$col_right + 0.5}] [expr {$y_vss - 0.3}] [expr {$xt + 0.3}] [expr {$y_vss + 0.3}]
 

@@ -35,3 +35,14 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 
 - **The quick return in the function bench did not catch a missing kick network.** The pin stepped back to 1.118 V at a fixed time, 0.7 us after NBOR fell, when the resistive hysteresis had already settled, so the bench read no error at tt with C_K cut away. Fix: a latch in the bench times the return from the NBOR edge (about 40 ns after it). With C_K cut away NBOR then rises again and the bench counts one error, and the planted fault kick_to_ground keeps that case in CI.
 - **A flat preamp output stopped the rf measurement with a divide error.** With the stand-in clipped, the gain secant was zero and the shift was divided by it before the window check. Fix: the shift is withheld with its own message when the gain is under 0.1, and computed only inside the window check.
+
+## Preamp layout
+
+- **Every device landed at the origin.** The kit's Magic generators reset the box to the origin of the cell being edited before they draw, so all units of the first layout overlapped at (0, 0). Fix: each size is drawn once in a cell of its own and placed as an instance centred where the script wants it.
+- **Gate via pads 0.20 um from the source and drain stripes.** With the generator's own gate vias the metal2 pad over each gate head runs within 0.20 um of the metal2 stripes, where the stubs leave the device (metal2 spacing is 0.21 um). Fix: the units are drawn without gate vias, and the script puts one via and a small pad at the middle of the gate head.
+- **Minimum metal area (M2.d, M3.d, M4.d).** Via pads of 0.3 um square (0.09 um2) failed wherever a pad stood alone, as in the via stacks at the device terminals and beside the capacitors. Fix: every via pad is 0.4 um square.
+- **Latch-up spacing (LU.a).** The degeneration and input rows lay more than 20 um from an n-well tie, because the ties were only the top rail and the two end columns. Fix: an n-well tie strip runs across the source channel.
+- **Tie columns without contacts (LU.d, LU.d1).** The tap procedure took the corners of a column top-down and drew its contact as a short horizontal bar. Fix: the corners are sorted before the strip is drawn.
+- **Contact spacing (Cnt.b) where the tie columns met the VDD rail.** Fix: the columns abut the rails and keep their contacts 0.5 um clear of the rail contacts, and metal1 joins them.
+- **A failed layout script still exits 0.** Magic reports a Tcl error and quits with status 0. The GDS is written only at the end of the script, so the Makefile checks that the raw GDS exists before the fix-up.
+- **42 to 44 fF of wiring on each source node.** The first layout ran every source track across the full width of the mirror row at a 1 um pitch, so each source track coupled about 14.5 fF to each neighbour. Fix: the source tracks span only their stubs and sit at a 2 um pitch. The six nodes now extract at 23.7 to 24.8 fF.
