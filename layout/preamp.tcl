@@ -2,18 +2,18 @@
 # w is the device's total width, units the number of unit fingers it is split into (even for common centroid)
 set size [dict create \
     tail   {w 12 l 4 units 6} \
-    degen  {w 6 l 6 units 4} \
+    degen  {w 14 l 6 units 4} \
     input  {w 20 l 5 units 4} \
     mirror {w 48 l 16 units 2} \
     MX     {w 4 l 4 units 2} \
     MY     {w 2 l 4 units 1} \
-    MD     {w 1 l 3 units 1} \
+    MD     {w 4 l 3 units 1} \
     MR     {w 7 l 5 units 1} \
     MNB    {w 1 l 4 units 1} \
     MNS    {w 1 l 4 units 1} \
     RO     {w 0.5 l 560 segments 14} \
-    CCP    {w 26 l 26} \
-    CCN    {w 26 l 26} \
+    CCP    {w 14 l 14} \
+    CCN    {w 14 l 14} \
     CBS    {w 26 l 26} \
 ]
 
