@@ -111,3 +111,60 @@ Second review
        1.118 V about 40 ns after NBOR falls. The planted fault that wires the
        kick network to VSS releases NBOR there at tt, and the design holds it
        low at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut was run against cases that its benches did not cover. The
+numbering follows on from the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - A 100 MHz burst of 0.5 V peak, 2 us on and 2 us off with 50 ns edges.
+       With the pin at 1.080 V NBOR rose about 235 ns into each burst, and
+       with the pin at 1.140 V it fell about 0.35 us after each burst ended.
+     - serious
+     - Less rectification to correct (bodies on VDD halve the plain-pair
+       shift), a loop near 0.5 MHz that settles in under 1 us, and an NBOR
+       rise that ignores a short false 'good'.
+     - burst bench, a stretch row of the project at every corner
+   * - 10
+     - 1.0 V peak at 100 MHz: -22.2 mV at tt and -61.3 mV at ff_hot, because
+       CTRL fell to the bottom of its range and the loop's DC gain was 19 at
+       ff_hot.
+     - serious
+     - GATE raised to about 0.6 V at every corner by a wider VBS diode, with
+       wider MS devices to keep I R_S near 0.12 V. The DC loop gain is now 140
+       to 170.
+     - rf bench at 1.0 V peak (stretch row rf_shift_1v, every corner, on the
+       extracted preamp)
+   * - 11
+     - Raising the crossover toward 0.7 MHz leaves under 60 degrees at
+       ss_cold, and settling the plain-pair error within 2 us needs at least
+       0.43 MHz.
+     - serious
+     - Smaller CTRL and gate-filter capacitors, with R_G raised to hold the
+       second pole near 4 MHz. The loops cross at 0.44 to 0.52 MHz with 64 to
+       65 degrees on the extracted preamp.
+     - loop bench (both stability rows, every corner), cwstep bench (settling
+       after a CW step)
+   * - 12
+     - Each input PMOS had its body on its own source, so each needed its own
+       n-well, whose junction to substrate would put 24 to 43 fF on the source
+       nodes. The kit's Magic deck does not extract well capacitance.
+     - serious
+     - Bodies of the inputs, the degeneration devices and the VBS generator on
+       VDD, so every PMOS of the preamp shares one well on the supply. The
+       source nodes keep only their diffusion junctions, which the device
+       model computes from the extracted areas, and their wiring, which Magic
+       extracts.
+     - rf bench on the extracted preamp, with the extracted capacitance of the
+       six source nodes in the README
