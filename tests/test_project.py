@@ -1,7 +1,6 @@
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -18,7 +17,6 @@ PORTS = {
     "bias": "VDD VSS VBP VBN",
 }
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "rppd", "cap_cmim", "cparasitic"}
-DRAWN = {"divider.py": ["divider"], "bias.py": ["bias"], "por.py": ["por"], "comparator_output.py": ["comparator", "output"]}
 
 
 def make(*args, env=None):
@@ -76,11 +74,3 @@ def test_no_multiplier_on_our_own_cells():
             if line[:1] in "Xx" and words and words[-1].lower() in own:
                 assert not re.search(r"\bm\s*=", line), f"{path.name}: {line}"
 
-
-@pytest.mark.parametrize("script", sorted(DRAWN))
-def test_drawn_schematics_match_their_scripts(script, tmp_path):
-    shutil.copytree(ROOT / "xschem" / "draw", tmp_path / "xschem" / "draw")
-    subprocess.run(["python3", script], cwd=tmp_path / "xschem" / "draw", check=True, timeout=60)
-    for cell in DRAWN[script]:
-        drawn = (tmp_path / "xschem" / f"{cell}.sch").read_text()
-        assert drawn == (ROOT / "xschem" / f"{cell}.sch").read_text(), f"{cell}.sch differs from what {script} draws"

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by xschem/draw/bias.py, edit that and run it again} 0 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -500 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -600 -460 0 0 {name=p_VSS lab=VSS}
 C {opin.sym} -600 -420 0 0 {name=p_VBP lab=VBP}
@@ -27,7 +26,7 @@ C {lab_pin.sym} -280 -230 0 1 {name=l9 lab=VBP}
 C {lab_pin.sym} -320 -200 0 0 {name=l10 lab=VBN}
 C {lab_pin.sym} -280 -170 0 1 {name=l11 lab=RS}
 C {lab_pin.sym} -280 -200 0 1 {name=l12 lab=VSS}
-T {4 units, K = 4} -240 -210 0 0 0.2 0.2 {}
+T {four units, K = 4} -240 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l13 lab=VBN}
 C {lab_pin.sym} -20 -200 0 0 {name=l14 lab=VBN}
@@ -37,14 +36,14 @@ T {unit, sets VBN} 60 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -280 -50 0 0 {name=R1 w=0.5e-6 l=262e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -280 -80 0 1 {name=l17 lab=RS}
 C {lab_pin.sym} -280 -20 0 1 {name=l18 lab=VSS}
-T {rppd, 1 uA at tt} -240 -60 0 0 0.2 0.2 {}
+T {rppd for low drift, 1 uA at tt} -240 -60 0 0 0.2 0.2 {}
 T {START-UP} 300 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M7 l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -370 0 1 {name=l19 lab=KICK}
 C {lab_pin.sym} 380 -400 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 420 -430 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 420 -400 0 1 {name=l22 lab=VDD}
-T {weak pull-up, 50 nA} 460 -410 0 0 0.2 0.2 {}
+T {long, 50 nA pull-up} 460 -410 0 0 0.2 0.2 {}
 T {Gate on VSS, not VBN. Its large gate area on VBN couples a falling VDD into VBN and stalls the core.} 300 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -400 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -430 0 1 {name=l23 lab=KICK}
@@ -55,13 +54,13 @@ C {lab_pin.sym} 420 -230 0 1 {name=l25 lab=KICK}
 C {lab_pin.sym} 380 -200 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 420 -170 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 420 -200 0 1 {name=l28 lab=VSS}
-T {quarter unit, releases KICK once the core runs} 460 -210 0 0 0.2 0.2 {}
+T {quarter unit, releases KICK} 460 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=M5 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l29 lab=VBP}
 C {lab_pin.sym} 780 -200 0 0 {name=l30 lab=KICK}
 C {lab_pin.sym} 820 -170 0 1 {name=l31 lab=VBN}
 C {lab_pin.sym} 820 -200 0 1 {name=l32 lab=VSS}
-T {injects into the dead core, off once KICK is low} 860 -210 0 0 0.2 0.2 {}
+T {injects into the dead core} 860 -210 0 0 0.2 0.2 {}
 T {DECOUPLING} -400 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 120 0 1 {name=l33 lab=VBP}
@@ -74,8 +73,8 @@ T {0.3 pF against kick-back} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 150 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 300 120 0 1 {name=l37 lab=VBP}
 C {lab_pin.sym} 300 180 0 1 {name=l38 lab=VSS}
-T {wire load} 340 140 0 0 0.2 0.2 {}
+T {VBP route} 340 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 450 150 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 450 120 0 1 {name=l39 lab=VBN}
 C {lab_pin.sym} 450 180 0 1 {name=l40 lab=VSS}
-T {wire load} 490 140 0 0 0.2 0.2 {}
+T {VBN route} 490 140 0 0 0.2 0.2 {}

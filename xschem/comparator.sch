@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by xschem/draw/comparator_output.py, edit that and run it again} 0 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=INP}
@@ -72,6 +71,7 @@ T {WIRE LOADS} 0 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 330 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 300 0 1 {name=l33 lab=STAGE1}
 C {lab_pin.sym} 0 360 0 1 {name=l34 lab=VSS}
+T {STAGE1 route} 20 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 330 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 200 300 0 1 {name=l35 lab=OUT}
 C {lab_pin.sym} 200 360 0 1 {name=l36 lab=VSS}

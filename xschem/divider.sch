@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by xschem/draw/divider.py, edit that and run it again} 0 -800 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=VMON}
 C {opin.sym} -600 -360 0 0 {name=p2 lab=TAP0}
 C {opin.sym} -600 -320 0 0 {name=p3 lab=TAP1}
@@ -18,8 +17,8 @@ C {opin.sym} -600 -40 0 0 {name=p10 lab=TAP8}
 C {ipin.sym} -600 0 0 0 {name=p11 lab=BOR}
 C {ipin.sym} -600 40 0 0 {name=p12 lab=KICK}
 C {iopin.sym} -600 80 0 0 {name=p13 lab=VSS}
-T {R_T, 29 units and the upper ladder} 0 -560 0 0 0.3 0.3 {}
-T {one rhigh unit everywhere, w=3u l=7.7u, 3.64k} 0 -530 0 0 0.3 0.3 {}
+T {R_T, 29 units, 109k with the upper ladder} 0 -560 0 0 0.3 0.3 {}
+T {one rhigh unit everywhere (w=3u l=7.7u, 3.64k), so every leg tracks} 0 -530 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 -420 0 0 {name=RT1 w=3e-6 l=7.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -450 0 1 {name=l1 lab=VMON}
 C {lab_pin.sym} 0 -390 0 1 {name=l2 lab=upper1}
@@ -107,7 +106,7 @@ C {lab_pin.sym} 960 -230 0 1 {name=l56 lab=upper28}
 C {sg13g2_pr/rhigh.sym} 1040 -260 0 0 {name=RT29 w=3e-6 l=7.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -290 0 1 {name=l57 lab=upper28}
 C {lab_pin.sym} 1040 -230 0 1 {name=l58 lab=TAP0}
-T {trim ladder, 4 units in parallel a step} 0 -120 0 0 0.3 0.3 {}
+T {trim ladder, four units in parallel a step, 7.5 mV at the pin} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RL1 w=3e-6 l=7.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l59 lab=TAP0}
 C {lab_pin.sym} 0 30 0 1 {name=l60 lab=TAP1}
@@ -204,7 +203,7 @@ C {lab_pin.sym} 1120 190 0 1 {name=l120 lab=TAP8}
 C {sg13g2_pr/rhigh.sym} 1200 160 0 0 {name=RL32 w=3e-6 l=7.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 130 0 1 {name=l121 lab=TAP7}
 C {lab_pin.sym} 1200 190 0 1 {name=l122 lab=TAP8}
-T {R_B, the lower ladder and 33 units} 0 280 0 0 0.3 0.3 {}
+T {R_B, 33 units, 124k with the lower ladder} 0 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=RB1 w=3e-6 l=7.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 1 {name=l123 lab=TAP8}
 C {lab_pin.sym} 0 430 0 1 {name=l124 lab=lower1}
@@ -304,7 +303,7 @@ C {lab_pin.sym} 1120 590 0 1 {name=l186 lab=lower32}
 C {sg13g2_pr/rhigh.sym} 1200 560 0 0 {name=RB33 w=3e-6 l=7.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 530 0 1 {name=l187 lab=lower32}
 C {lab_pin.sym} 1200 590 0 1 {name=l188 lab=NH}
-T {R_H, 2 units, 29 mV hysteresis} 0 720 0 0 0.3 0.3 {}
+T {R_H, two units, 29 mV hysteresis} 0 720 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=RH1 w=3e-6 l=7.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l189 lab=NH}
 C {lab_pin.sym} 0 830 0 1 {name=l190 lab=hold}
@@ -316,11 +315,11 @@ C {lab_pin.sym} 260 800 0 0 {name=l193 lab=BOR}
 C {lab_pin.sym} 300 770 0 1 {name=l194 lab=NH}
 C {lab_pin.sym} 300 830 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 300 800 0 1 {name=l196 lab=VSS}
-T {M_H, 120 to 170 Ohm on} 340 720 0 0 0.3 0.3 {}
+T {M_H, wide, 120 to 170 Ohm on} 340 790 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -400 0 0 {name=CT model=cap_cmim w=51.5e-6 l=51.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -430 0 1 {name=l197 lab=TAP4}
 C {lab_pin.sym} 1400 -370 0 1 {name=l198 lab=VMON}
-T {C_T, bottom plate on VMON} 1440 -470 0 0 0.3 0.3 {}
+T {C_T, near 4 pF, bottom plate on VMON} 1440 -470 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -200 0 0 {name=CB model=cap_cmim w=42.5e-6 l=42.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -230 0 1 {name=l199 lab=TAP4}
 C {lab_pin.sym} 1400 -170 0 1 {name=l200 lab=VSS}
@@ -328,7 +327,7 @@ T {C_B, leaves 0.4p for the preamp and low-pass} 1440 -270 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CK model=cap_cmim w=4.72e-6 l=4.72e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 1 {name=l201 lab=TAP4}
 C {lab_pin.sym} 1400 30 0 1 {name=l202 lab=kick_rc}
-T {C_K, moves the tap with NBOR by the hysteresis step} 1440 -70 0 0 0.3 0.3 {}
+T {C_K, 34 fF, moves the tap by the hysteresis step} 1440 -70 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 1400 100 0 0 {name=RK w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 70 0 1 {name=l203 lab=kick_rc}
 C {lab_pin.sym} 1400 130 0 1 {name=l204 lab=KICK}
@@ -336,7 +335,9 @@ T {R_K, 200k, gives the kick loop a 7 ns pole} 1440 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 260 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1400 230 0 1 {name=l205 lab=TAP4}
 C {lab_pin.sym} 1400 290 0 1 {name=l206 lab=VSS}
+T {TAP4 route} 1420 250 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 1 {name=l207 lab=VMON}
 C {lab_pin.sym} 1600 230 0 1 {name=l208 lab=VSS}
+T {VMON route} 1620 190 0 0 0.3 0.3 {}
 T {wire loads} 1440 130 0 0 0.3 0.3 {}

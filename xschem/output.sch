@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by xschem/draw/comparator_output.py, edit that and run it again} 0 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -340 0 0 {name=p3 lab=IN}
@@ -20,7 +19,7 @@ C {lab_pin.sym} -20 -500 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} 20 -530 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -470 0 1 {name=l3 lab=UPPER}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 lab=VDD}
-T {2u, light load on IN} 90 -510 0 0 0.2 0.2 {}
+T {small, light load on IN} 90 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -380 0 0 {name=M2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -380 0 0 {name=l5 lab=IN}
 C {lab_pin.sym} 20 -410 0 1 {name=l6 lab=UPPER}
@@ -32,7 +31,7 @@ C {lab_pin.sym} -20 -260 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} 20 -290 0 1 {name=l10 lab=TRIGGER}
 C {lab_pin.sym} 20 -230 0 1 {name=l11 lab=LOWER}
 C {lab_pin.sym} 20 -260 0 1 {name=l12 lab=VSS}
-T {1u, light load on IN} 90 -270 0 0 0.2 0.2 {}
+T {small, light load on IN} 90 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -140 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -140 0 0 {name=l13 lab=IN}
 C {lab_pin.sym} 20 -170 0 1 {name=l14 lab=LOWER}
@@ -44,13 +43,13 @@ C {lab_pin.sym} 280 -440 0 0 {name=l17 lab=TRIGGER}
 C {lab_pin.sym} 320 -470 0 1 {name=l18 lab=UPPER}
 C {lab_pin.sym} 320 -410 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 -440 0 1 {name=l20 lab=VDD}
-T {sets the falling threshold} 390 -450 0 0 0.2 0.2 {}
+T {feedback, sets the falling threshold} 390 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l21 lab=TRIGGER}
 C {lab_pin.sym} 320 -230 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 320 -170 0 1 {name=l23 lab=LOWER}
 C {lab_pin.sym} 320 -200 0 1 {name=l24 lab=VSS}
-T {sets the rising threshold} 390 -210 0 0 0.2 0.2 {}
+T {feedback, sets the rising threshold} 390 -210 0 0 0.2 0.2 {}
 T {HOLD FROM PGOOD} 800 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -500 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -500 0 0 {name=l25 lab=PGOOD}
@@ -63,13 +62,14 @@ C {lab_pin.sym} 780 -380 0 0 {name=l29 lab=PGOOD}
 C {lab_pin.sym} 820 -410 0 1 {name=l30 lab=HOLD}
 C {lab_pin.sym} 820 -350 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 820 -380 0 1 {name=l32 lab=VSS}
+T {minimum inverter, with M7} 890 -390 0 0 0.2 0.2 {}
 T {DECISION NOR} 800 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -240 0 0 {name=M9 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -240 0 0 {name=l33 lab=HOLD}
 C {lab_pin.sym} 820 -270 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 820 -210 0 1 {name=l35 lab=SERIES}
 C {lab_pin.sym} 820 -240 0 1 {name=l36 lab=VDD}
-T {4u, two in series} 890 -250 0 0 0.2 0.2 {}
+T {double width, two in series} 890 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -120 0 0 {name=M10 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -120 0 0 {name=l37 lab=TRIGGER}
 C {lab_pin.sym} 820 -150 0 1 {name=l38 lab=SERIES}
@@ -81,15 +81,16 @@ C {lab_pin.sym} 780 0 0 0 {name=l41 lab=TRIGGER}
 C {lab_pin.sym} 820 -30 0 1 {name=l42 lab=GOOD}
 C {lab_pin.sym} 820 30 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l44 lab=VSS}
-T {1u} 890 -10 0 0 0.2 0.2 {}
+T {minimum, pulls GOOD low} 890 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 0 0 0 {name=l45 lab=HOLD}
 C {lab_pin.sym} 1120 -30 0 1 {name=l46 lab=GOOD}
 C {lab_pin.sym} 1120 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=l48 lab=VSS}
+T {minimum, pulls GOOD low from HOLD} 1190 -10 0 0 0.2 0.2 {}
 T {Holds GOOD low during a supply ramp.
 HOLD tracks VDD while PGOOD is low,
-which keeps this device on even in subthreshold.} 1190 -10 0 0 0.2 0.2 {}
+which keeps this device on even in subthreshold.} 1190 20 0 0 0.2 0.2 {}
 T {NBOR DRIVER} 1600 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -500 0 0 {name=M13 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -500 0 0 {name=l49 lab=GOOD}
@@ -102,12 +103,13 @@ C {lab_pin.sym} 1580 -380 0 0 {name=l53 lab=GOOD}
 C {lab_pin.sym} 1620 -410 0 1 {name=l54 lab=DRIVE}
 C {lab_pin.sym} 1620 -350 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1620 -380 0 1 {name=l56 lab=VSS}
+T {predriver, with M13} 1690 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -260 0 0 {name=M15 l=0.45u w=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -260 0 0 {name=l57 lab=DRIVE}
 C {lab_pin.sym} 1620 -290 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 1620 -230 0 1 {name=l59 lab=NBOR}
 C {lab_pin.sym} 1620 -260 0 1 {name=l60 lab=VDD}
-T {1 pF off-chip load} 1690 -270 0 0 0.2 0.2 {}
+T {wide for the 1 pF load} 1690 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -140 0 0 {name=M16 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -140 0 0 {name=l61 lab=DRIVE}
 C {lab_pin.sym} 1620 -170 0 1 {name=l62 lab=NBOR}
@@ -120,12 +122,13 @@ C {lab_pin.sym} 1580 40 0 0 {name=l65 lab=GOOD}
 C {lab_pin.sym} 1620 10 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 1620 70 0 1 {name=l67 lab=BOR}
 C {lab_pin.sym} 1620 40 0 1 {name=l68 lab=VDD}
-T {drives the hysteresis switch gate} 1690 30 0 0 0.2 0.2 {}
+T {minimum, drives the M_H gate} 1690 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 160 0 0 {name=M18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 160 0 0 {name=l69 lab=GOOD}
 C {lab_pin.sym} 1620 130 0 1 {name=l70 lab=BOR}
 C {lab_pin.sym} 1620 190 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1620 160 0 1 {name=l72 lab=VSS}
+T {minimum, with M17} 1690 150 0 0 0.2 0.2 {}
 T {KICK} 2300 -580 0 0 0.2 0.2 {}
 T {KICK and NBOR both take GOOD through two inverters
 to keep the coupled tap step in time with the NBOR edge.} 2300 -60 0 0 0.2 0.2 {}
@@ -140,35 +143,40 @@ C {lab_pin.sym} 2280 -380 0 0 {name=l77 lab=GOOD}
 C {lab_pin.sym} 2320 -410 0 1 {name=l78 lab=KICK_DRIVE}
 C {lab_pin.sym} 2320 -350 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 2320 -380 0 1 {name=l80 lab=VSS}
+T {small first stage, with M19} 2390 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -260 0 0 {name=M21 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 -260 0 0 {name=l81 lab=KICK_DRIVE}
 C {lab_pin.sym} 2320 -290 0 1 {name=l82 lab=VDD}
 C {lab_pin.sym} 2320 -230 0 1 {name=l83 lab=KICK}
 C {lab_pin.sym} 2320 -260 0 1 {name=l84 lab=VDD}
-T {35 fF coupling load} 2390 -270 0 0 0.2 0.2 {}
+T {drives C_K, 35 fF} 2390 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -140 0 0 {name=M22 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 -140 0 0 {name=l85 lab=KICK_DRIVE}
 C {lab_pin.sym} 2320 -170 0 1 {name=l86 lab=KICK}
 C {lab_pin.sym} 2320 -110 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 2320 -140 0 1 {name=l88 lab=VSS}
+T {drives C_K, with M21} 2390 -150 0 0 0.2 0.2 {}
 T {WIRE LOADS} 0 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 180 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 150 0 1 {name=l89 lab=IN}
 C {lab_pin.sym} 0 210 0 1 {name=l90 lab=VSS}
+T {comparator route} 20 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 180 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 200 150 0 1 {name=l91 lab=TRIGGER}
 C {lab_pin.sym} 200 210 0 1 {name=l92 lab=VSS}
+T {trigger node route} 220 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 180 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1000 150 0 1 {name=l93 lab=UPPER}
 C {lab_pin.sym} 1000 210 0 1 {name=l94 lab=VSS}
-T {keeps the stack nodes} 1020 170 0 0 0.2 0.2 {}
+T {stack node, not floating mid-flip} 1020 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 180 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1200 150 0 1 {name=l95 lab=LOWER}
 C {lab_pin.sym} 1200 210 0 1 {name=l96 lab=VSS}
-T {from floating mid-flip} 1220 170 0 0 0.2 0.2 {}
+T {stack node, not floating mid-flip} 1220 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 180 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 400 150 0 1 {name=l97 lab=GOOD}
 C {lab_pin.sym} 400 210 0 1 {name=l98 lab=VSS}
+T {GOOD route} 420 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 180 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 600 150 0 1 {name=l99 lab=BOR}
 C {lab_pin.sym} 600 210 0 1 {name=l100 lab=VSS}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by xschem/draw/por.py, edit that and run it again} 0 -800 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -600 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -700 -560 0 0 {name=p_VSS lab=VSS}
 C {opin.sym} -700 -520 0 0 {name=p_PGOOD lab=PGOOD}
@@ -16,19 +15,19 @@ C {lab_pin.sym} -380 -530 0 1 {name=l1 lab=N1}
 C {lab_pin.sym} -420 -560 0 0 {name=l2 lab=N1}
 C {lab_pin.sym} -380 -590 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} -380 -560 0 1 {name=l4 lab=VDD}
-T {chain, own well} -340 -570 0 0 0.2 0.2 {}
+T {chain, body on source} -340 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -420 0 0 {name=M2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -390 0 1 {name=l5 lab=N2}
 C {lab_pin.sym} -420 -420 0 0 {name=l6 lab=N2}
 C {lab_pin.sym} -380 -450 0 1 {name=l7 lab=N1}
 C {lab_pin.sym} -380 -420 0 1 {name=l8 lab=N1}
-T {chain, own well} -340 -430 0 0 0.2 0.2 {}
+T {chain, body on source} -340 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 -280 0 0 {name=M3 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -310 0 1 {name=l9 lab=N2}
 C {lab_pin.sym} -420 -280 0 0 {name=l10 lab=N2}
 C {lab_pin.sym} -380 -250 0 1 {name=l11 lab=SENSE}
 C {lab_pin.sym} -380 -280 0 1 {name=l12 lab=VSS}
-T {chain} -340 -290 0 0 0.2 0.2 {}
+T {chain, long as M1} -340 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 -140 0 0 {name=M4 l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -170 0 1 {name=l13 lab=SENSE}
 C {lab_pin.sym} -420 -140 0 0 {name=l14 lab=VBN}
@@ -46,7 +45,7 @@ C {lab_pin.sym} -80 -170 0 1 {name=l21 lab=GOOD}
 C {lab_pin.sym} -120 -140 0 0 {name=l22 lab=VBN}
 C {lab_pin.sym} -80 -110 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} -80 -140 0 1 {name=l24 lab=VSS}
-T {eighth unit, trip at half the sink} -40 -150 0 0 0.2 0.2 {}
+T {eighth unit, trips at half the sink} -40 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 -140 0 0 {name=C1 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -170 0 1 {name=l25 lab=GOOD}
 C {lab_pin.sym} 100 -110 0 1 {name=l26 lab=VSS}
@@ -75,7 +74,7 @@ C {lab_pin.sym} 720 -450 0 1 {name=l39 lab=RAMP}
 C {lab_pin.sym} 680 -420 0 0 {name=l40 lab=RESET}
 C {lab_pin.sym} 720 -390 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 720 -420 0 1 {name=l42 lab=VSS}
-T {reset} 760 -430 0 0 0.2 0.2 {}
+T {discharges RAMP on reset} 760 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -420 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -450 0 1 {name=l43 lab=RAMP}
 C {lab_pin.sym} 900 -390 0 1 {name=l44 lab=VSS}
@@ -96,35 +95,41 @@ T {long, low crowbar current} 1260 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -260 0 0 {name=C9 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -290 0 1 {name=l53 lab=HOLD}
 C {lab_pin.sym} 1200 -230 0 1 {name=l54 lab=VDD}
-T {HOLD follows a VDD ramp} 1240 -270 0 0 0.2 0.2 {}
+T {37 fF, HOLD follows a VDD ramp} 1240 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -560 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -530 0 1 {name=l55 lab=PGOOD}
 C {lab_pin.sym} 1580 -560 0 0 {name=l56 lab=HOLD}
 C {lab_pin.sym} 1620 -590 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 1620 -560 0 1 {name=l58 lab=VDD}
-T {driver} 1660 -570 0 0 0.2 0.2 {}
+T {PGOOD driver} 1660 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -420 0 0 {name=M14 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -450 0 1 {name=l59 lab=PGOOD}
 C {lab_pin.sym} 1580 -420 0 0 {name=l60 lab=HOLD}
 C {lab_pin.sym} 1620 -390 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 1620 -420 0 1 {name=l62 lab=VSS}
-T {driver} 1660 -430 0 0 0.2 0.2 {}
+T {PGOOD driver} 1660 -430 0 0 0.2 0.2 {}
 T {WIRE LOADS} -500 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -400 120 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -400 90 0 1 {name=l63 lab=SENSE}
 C {lab_pin.sym} -400 150 0 1 {name=l64 lab=VSS}
+T {SENSE route} -380 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -250 120 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -250 90 0 1 {name=l65 lab=GOOD}
 C {lab_pin.sym} -250 150 0 1 {name=l66 lab=VSS}
+T {GOOD route} -230 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -100 120 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -100 90 0 1 {name=l67 lab=RESET}
 C {lab_pin.sym} -100 150 0 1 {name=l68 lab=VSS}
+T {RESET route} -80 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 50 120 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 50 90 0 1 {name=l69 lab=RAMP}
 C {lab_pin.sym} 50 150 0 1 {name=l70 lab=VSS}
+T {RAMP route} 70 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 120 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 200 90 0 1 {name=l71 lab=HOLD}
 C {lab_pin.sym} 200 150 0 1 {name=l72 lab=VSS}
+T {HOLD route} 220 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 350 120 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 350 90 0 1 {name=l73 lab=PGOOD}
 C {lab_pin.sym} 350 150 0 1 {name=l74 lab=VSS}
+T {PGOOD route} 370 110 0 0 0.2 0.2 {}

@@ -32,7 +32,7 @@ The leaves are xschem schematics in `xschem/`, netlisted by the Makefile. The to
 | bias | VDD VSS VBP VBN | rppd beta multiplier with start-up, 1 uA unit current |
 | reuvmon | VDD VSS VMON VREF NBOR | the leaves wired, TAP4 on the preamp |
 
-The preamp and filters schematics are written by hand in xschem's file format. The divider, bias, por, comparator and output schematics are drawn by the scripts in `xschem/draw/`, and each says so in a text on its sheet. `make test` checks that the scripts still draw the committed sheets.
+Every schematic is the source and is edited directly in xschem's file format. A short text beside each device gives the reason for its size.
 
 ## Results
 
