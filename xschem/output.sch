@@ -71,13 +71,13 @@ C {lab_pin.sym} 820 -210 0 1 {name=l35 lab=SERIES}
 C {lab_pin.sym} 820 -240 0 1 {name=l36 lab=VDD}
 T {double width, two in series} 890 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -120 0 0 {name=M10 l=0.45u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -120 0 0 {name=l37 lab=TRIGGER}
+C {lab_pin.sym} 780 -120 0 0 {name=l37 lab=TRIGGER_DELAYED}
 C {lab_pin.sym} 820 -150 0 1 {name=l38 lab=SERIES}
 C {lab_pin.sym} 820 -90 0 1 {name=l39 lab=GOOD}
 C {lab_pin.sym} 820 -120 0 1 {name=l40 lab=VDD}
 T {as M9} 890 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 0 0 0 {name=l41 lab=TRIGGER}
+C {lab_pin.sym} 780 0 0 0 {name=l41 lab=TRIGGER_DELAYED}
 C {lab_pin.sym} 820 -30 0 1 {name=l42 lab=GOOD}
 C {lab_pin.sym} 820 30 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l44 lab=VSS}
@@ -185,3 +185,34 @@ C {sg13g2_pr/cap_cpara.sym} 800 180 0 0 {name=C5 model=cparasitic C=20f spicepre
 C {lab_pin.sym} 800 150 0 1 {name=l101 lab=KICK}
 C {lab_pin.sym} 800 210 0 1 {name=l102 lab=VSS}
 T {route to the divider} 820 170 0 0 0.2 0.2 {}
+T {RISE DELAY} 0 320 0 0 0.2 0.2 {}
+T {A good TRIGGER must hold for about 1.1 us before it reaches the NOR, so a short false good
+at a burst onset never reaches NBOR, BOR or KICK. A bad TRIGGER clears TIMER at once.} 0 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=M23 l=90u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 440 0 0 {name=l103 lab=TRIGGER}
+C {lab_pin.sym} 20 410 0 1 {name=l104 lab=VDD}
+C {lab_pin.sym} 20 470 0 1 {name=l105 lab=TIMER}
+C {lab_pin.sym} 20 440 0 1 {name=l106 lab=VDD}
+T {long and narrow, sets the delay} 90 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 680 0 0 {name=M24 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 680 0 0 {name=l107 lab=TRIGGER}
+C {lab_pin.sym} 20 650 0 1 {name=l108 lab=TIMER}
+C {lab_pin.sym} 20 710 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 20 680 0 1 {name=l110 lab=VSS}
+T {resets TIMER in a few ns} 90 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 620 0 0 {name=C8 model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 590 0 1 {name=l111 lab=TIMER}
+C {lab_pin.sym} 400 650 0 1 {name=l112 lab=VSS}
+T {0.18 pF, sets the delay} 440 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 560 0 0 {name=M25 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 560 0 0 {name=l113 lab=TIMER}
+C {lab_pin.sym} 820 530 0 1 {name=l114 lab=VDD}
+C {lab_pin.sym} 820 590 0 1 {name=l115 lab=TRIGGER_DELAYED}
+C {lab_pin.sym} 820 560 0 1 {name=l116 lab=VDD}
+T {minimum inverter, sharp edge} 890 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 680 0 0 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 680 0 0 {name=l117 lab=TIMER}
+C {lab_pin.sym} 820 650 0 1 {name=l118 lab=TRIGGER_DELAYED}
+C {lab_pin.sym} 820 710 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 820 680 0 1 {name=l120 lab=VSS}
+T {minimum inverter, with M25} 890 670 0 0 0.2 0.2 {}

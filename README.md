@@ -15,7 +15,7 @@ Conducted RF on the rail reaches the preamplifier almost undivided, because the 
                                        NMOS mirror, R_O from OUTP to OUTN;
                                        replica P (TAP4, INP_LP) -> CTRLP --[filters: R_G C_G]--> GATEP -> MS1, MS1P
                                        replica N (VREF, INN_LP) -> CTRLN --[filters: R_G C_G]--> GATEN -> MS2, MS1N
- OUTN, OUTP --> comparator --> output: Schmitt trigger, NBOR gated by PGOOD, BOR, KICK --> NBOR
+ OUTN, OUTP --> comparator --> output: Schmitt trigger, rise delay, NBOR gated by PGOOD, BOR, KICK --> NBOR
  bias (beta multiplier with start-up) --> VBP, VBN         por (level near 2.4 V, hold timer) --> PGOOD
 ```
 
@@ -27,7 +27,7 @@ The leaves are xschem schematics in `xschem/`, netlisted by the Makefile. The to
 | filters | INP INN INP_LP INN_LP CTRLP CTRLN GATEP GATEN VSS | two input low-passes (200 kOhm rppd, 0.35 pF), two gate filters (50 kOhm rppd, 1.5 pF) |
 | preamp | VDD VSS INP INN INP_LP INN_LP OUTP OUTN CTRLP GATEP CTRLN GATEN VBS VBP | main pair, two replica pairs with 1 pF on CTRL, VBS generator |
 | comparator | VDD VSS INP INN OUT VBP VBN | PMOS-input stage and NMOS common-source stage, 3 uA each |
-| output | VDD VSS IN PGOOD NBOR BOR KICK VBP | Schmitt trigger, NBOR driver gated by PGOOD, BOR, KICK |
+| output | VDD VSS IN PGOOD NBOR BOR KICK VBP | Schmitt trigger, 1 us delay on the good edge, NBOR driver gated by PGOOD, BOR, KICK |
 | por | VDD VSS PGOOD VBP VBN | threshold-chain level detector and MIM hold timer |
 | bias | VDD VSS VBP VBN | rppd beta multiplier with start-up, 1 uA unit current |
 | reuvmon | VDD VSS VMON VREF NBOR | the leaves wired, TAP4 on the preamp |

@@ -30,8 +30,12 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **Slow crossing of 85 ns at ss_cold.** The first-stage output had to swing from the tail voltage down to the second-stage threshold through about 30 fF. Fix: smaller second-stage NMOS, wider and shorter input pair, and a PMOS clamp on the first-stage output.
 - **A diode-connected NMOS clamp moved the trip by 12 mV.** It conducted at balance. Fix: PMOS clamp with its gate at VSS.
 - **Trip moved by 35 to 170 mV at ff_hot with the inputs near 0.6 V.** With the pair's body on its source the pair left saturation. Fix: pair body on VDD.
+- **NBOR rise delay from a bias mirror spread from 0.74 to 1.50 us.** The first rise delay charged the 0.18 pF timing capacitor from a quarter-unit PMOS on VBP. The bias current moves further over the corners than VDD moves the threshold of the following inverter, so the delay doubled from ff_hot to ss_cold (output and bias cells alone, schematic). Fix: a long PMOS (w=0.3u l=90u) with its gate on TRIGGER charges the capacitor. Its current rises with VDD, and the delay reads 1.03 us at tt and 1.07 us at ss_cold and ff_hot in the same test.
+- **A longer charging device gave a shorter delay.** With a switch between the long PMOS and the timing node, the channel charge of the long device was dumped onto the node as the switch closed. Going from l=150u to l=190u shortened the delay at ss_cold and ff_hot. Fix: no switch, the long device itself takes TRIGGER on its gate.
 
 ## Testbenches
 
+- **The burst bench showed no false 'good' with the pin at 1.080 V.** Before the rise delay, the comparator output stayed low through every burst at tt, ss_cold and ff_hot (burst bench, schematic), so the case that the rise delay is meant for did not appear at that level. With the pin at 1.110 V (`--at low=1.11`) each burst onset raised NBOR. BOR and KICK followed it and flipped the hysteresis, so NBOR then stayed high until the burst ended, 3 errors and about 5.7 us wrong at tt and at ss_cold. That level is kept as the check that a false 'good' is swallowed.
+- **ngspice has no sum() for vectors.** The first burst deck stopped at the crossing count. The count and the wrong time use mean() times length() instead.
 - **The quick return in the function bench did not catch a missing kick network.** The pin stepped back to 1.118 V at a fixed time, 0.7 us after NBOR fell, when the resistive hysteresis had already settled, so the bench read no error at tt with C_K cut away. Fix: a latch in the bench times the return from the NBOR edge (about 40 ns after it). With C_K cut away NBOR then rises again and the bench counts one error, and the planted fault kick_to_ground keeps that case in CI.
 - **A flat preamp output stopped the rf measurement with a divide error.** With the stand-in clipped, the gain secant was zero and the shift was divided by it before the window check. Fix: the shift is withheld with its own message when the gain is under 0.1, and computed only inside the window check.
