@@ -48,7 +48,7 @@ C {lab_pin.sym} 420 -100 0 1 {name=l20 lab=VSS}
 T {diode on the INN side} 490 -110 0 0 0.2 0.2 {}
 T {SECOND STAGE} 800 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=M6 l=4u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -400 0 0 {name=l21 lab=VBP}
+C {lab_pin.sym} 780 -400 0 0 {name=l21 lab=VBP_LOCAL}
 C {lab_pin.sym} 820 -430 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 820 -370 0 1 {name=l23 lab=OUT}
 C {lab_pin.sym} 820 -400 0 1 {name=l24 lab=VDD}
@@ -76,3 +76,9 @@ C {sg13g2_pr/cap_cpara.sym} 200 330 0 0 {name=C2 model=cparasitic C=10f spicepre
 C {lab_pin.sym} 200 300 0 1 {name=l35 lab=OUT}
 C {lab_pin.sym} 200 360 0 1 {name=l36 lab=VSS}
 T {route to the output cell} 220 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 -400 0 0 {name=R1 w=0.5e-6 l=200e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -430 0 1 {name=l37 lab=VBP}
+C {lab_pin.sym} 1200 -370 0 1 {name=l38 lab=VBP_LOCAL}
+C {sg13g2_pr/cap_cmim.sym} 1400 -400 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -430 0 1 {name=l39 lab=VBP_LOCAL}
+C {lab_pin.sym} 1400 -370 0 1 {name=l40 lab=VDD}

@@ -39,13 +39,13 @@ C {lab_pin.sym} 20 -170 0 1 {name=l14 lab=LOWER}
 C {lab_pin.sym} 20 -110 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -140 0 1 {name=l16 lab=VSS}
 T {as M3} 90 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -440 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -440 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -440 0 0 {name=l17 lab=TRIGGER}
 C {lab_pin.sym} 320 -470 0 1 {name=l18 lab=UPPER}
 C {lab_pin.sym} 320 -410 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 -440 0 1 {name=l20 lab=VDD}
 T {sets the falling threshold} 390 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=M6 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l21 lab=TRIGGER}
 C {lab_pin.sym} 320 -230 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 320 -170 0 1 {name=l23 lab=LOWER}

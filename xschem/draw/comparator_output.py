@@ -72,7 +72,7 @@ def comparator(p):
     sheet.mos("n", "M5", 400, -100, p["mir_w"], p["mir_l"], p["mir_ng"], "MIRROR", "MIRROR", "VSS", "VSS", "diode on the INN side")
 
     sheet.text(800, -480, "SECOND STAGE")
-    sheet.mos("p", "M6", 800, -400, p["tail_w"], "4u", p["tail_ng"], "VBP", "OUT", "VDD", "VDD", "3 uA source, three units")
+    sheet.mos("p", "M6", 800, -400, p["tail_w"], "4u", p["tail_ng"], "VBP_LOCAL", "OUT", "VDD", "VDD", "3 uA source, three units")
     sheet.mos("n", "M7", 800, -100, p["cs_w"], p["cs_l"], p["cs_ng"], "STAGE1", "OUT", "VSS", "VSS", p["cs_note"])
 
     sheet.text(400, 50, "STAGE1 CLAMP")
@@ -82,6 +82,16 @@ def comparator(p):
     sheet.text(0, 250, "WIRE LOADS")
     sheet.wire_load("C1", 0, 330, "STAGE1", "5f", "")
     sheet.wire_load("C2", 200, 330, "OUT", "10f", "route to the output cell")
+
+    # M6 takes VBP through an RC to keep the edge on OUT off the shared bias line
+    sheet.lines.append("C {sg13g2_pr/rhigh.sym} 1200 -400 0 0 "
+                       "{name=R1 w=0.5e-6 l=200e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}")
+    sheet.label(1200, -430, "VBP", True)
+    sheet.label(1200, -370, "VBP_LOCAL", True)
+    sheet.lines.append("C {sg13g2_pr/cap_cmim.sym} 1400 -400 0 0 "
+                       "{name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}")
+    sheet.label(1400, -430, "VBP_LOCAL", True)
+    sheet.label(1400, -370, "VDD", True)
     return sheet
 
 
@@ -143,7 +153,7 @@ COMPARATOR = dict(tail_w="6u", tail_ng=3,
                   in_w="20u", in_l="1u", in_ng=4, in_note="20 um2 for offset, wide for gm",
                   mir_w="1u", mir_l="8u", mir_ng=1, mir_note="long l, low offset share",
                   cs_w="0.6u", cs_l="0.6u", cs_ng=1, cs_note="small, light load on STAGE1")
-OUTPUT = dict(sp_w="2u", sn_w="1u", fp_w="1u", fp_l="0.45u", fp_note="sets the falling threshold", fn_w="1u", fn_l="0.45u", fn_note="sets the rising threshold",
+OUTPUT = dict(sp_w="2u", sn_w="1u", fp_w="1u", fp_l="4u", fp_note="sets the falling threshold", fn_w="1u", fn_l="4u", fn_note="sets the rising threshold",
               np_w="6u", np_ng=2, nn_w="3u", nn_ng=1, kp_w="2u", kn_w="1u")
 
 if __name__ == "__main__":

@@ -40,14 +40,14 @@ Every figure below is from the schematic with estimated wire loads, because no l
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| falling trip, mean and 3 sigma of 30 mismatch samples (V) | 1.07 to 1.13 | 1.0845 to 1.1157 (29 ran) | 1.0842 to 1.1146 | 1.0855 to 1.1179 (29 ran) |
-| hysteresis (mV) | 20 to 40 | 30.2 | 30.9 | 28.3 |
+| falling trip, mean and 3 sigma of 30 mismatch samples (V) | 1.07 to 1.13 | 1.0822 to 1.1173 | 1.0823 to 1.1163 | 1.0832 to 1.1192 |
+| hysteresis (mV) | 20 to 40 | 30.6 | 31.2 | 28.8 |
 | trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | -1.65 | -1.97 | -4.39 |
 | tap transfer at 100 MHz (% of DC ratio) | at least 95 | 103.7 | 104.3 | 102.8 |
-| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 133 | 177 | 96 |
+| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 138 | 177 | 96 |
 | highest NBOR on the 10 us supply ramp (mV) | at most 400 | 1.9 | 2.3 | 2.0 |
 | NBOR release after the ramp (us) | at most 20 | 5.7 | 11.2 | 1.4 |
-| supply current, pin at 1.2 V (uA) | at most 40 | 26.6 | | |
+| supply current, pin at 1.2 V (uA) | at most 40 | 26.5 | | |
 | wrong NBOR states in the function sequence | 0 | 0 | 0 | 0 |
 | replica loop phase margin, tap side (deg) | at least 45 | 82.1 | 81.3 | 83.4 |
 | replica loop phase margin, reference side (deg) | at least 45 | 78.3 | 78.7 | 80.5 |
@@ -55,7 +55,7 @@ Every figure below is from the schematic with estimated wire loads, because no l
 
 For comparison with a plain pair, the rf bench at tt with both degeneration gates tied to VBS and the replica loops opened reads -66.6 mV, against -1.65 mV with the loops closed. A negative shift moves the falling trip down, so under CW a plain pair would miss a brown-out rather than reset falsely. The rf measurement's known answer, VREF raised by 5 mV with no CW (`signoff sim signoff/reuvmon.toml rf --corner tt --at known=1`), reads +9.13 mV against the expected +9.17 mV.
 
-Two trip samples out of 90 stop with "timestep too small" at an NBOR edge, so signoff counts the falling-trip row as not measured. The figures above are from the samples that ran. Under 1 V peak CW at 30 MHz the GATE ripple is 58 to 78 mV peak to peak (loop bench), far above the 5 mV that the plan aimed for. The ripple reaches the main and the replica degeneration devices alike, and the rf rows are met with it. The replica loops cross over at 0.20 to 0.24 MHz, below the 0.3 to 0.7 MHz that the plan aimed for, with a DC loop gain of 19 at ff_hot and 64 to 80 at the other corners. The crossings of the corners are in `doc/crossings.md`, the design review in `doc/design_review.rst` and the failures met on the way in `doc/failures.md`.
+The trip rows are from `signoff sim signoff/reuvmon.toml trip --corner tt,ss_cold,ff_hot --samples 30`, in which all 90 samples ran. Under 1 V peak CW at 30 MHz the GATE ripple is 58 to 78 mV peak to peak (loop bench), far above the 5 mV that the plan aimed for. The ripple reaches the main and the replica degeneration devices alike, and the rf rows are met with it. The replica loops cross over at 0.20 to 0.24 MHz, below the 0.3 to 0.7 MHz that the plan aimed for, with a DC loop gain of 19 at ff_hot and 64 to 80 at the other corners. The crossings of the corners are in `doc/crossings.md`, the design review in `doc/design_review.rst` and the failures met on the way in `doc/failures.md`.
 
 Two planted faults in `tests/faults/` are patches that signoff applies to a copy of the project, and each must fail the function row at tt. `replica_tap_input` feeds the tap-side replica the tap itself instead of the low-passed tap, so loop P stops correcting and NBOR stays high with the pin at 1.08 V under CW. `kick_to_ground` wires the kick network to VSS, so NBOR rises again on the quick return to 1.118 V.
 

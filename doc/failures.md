@@ -17,6 +17,10 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **KICK step 0.5 mV larger than the hysteresis shift.** M_H's on-resistance makes the final shift a little smaller than the ideal. Fix: C_K cut to 4.72 um on a side (34 fF).
 - **Timestep too small at the NBOR edges in trip runs.** Between 2 and 10 of 30 mismatch samples stopped at an NBOR edge or on the supply ramp. Fixes so far: 200 kOhm of rhigh in series with C_K, so that the KICK path has a pole, 5 fF wire loads on the Schmitt trigger's stack nodes, which floated mid-flip, the trip bench started from the operating point, and abstol=1e-14, trtol=1 and rshunt=1e12 in every run. One or two samples out of 90 still stop, each at its own trip point while the comparator's first stage swings through its switching level. A held supply, maximum steps of 50 ns and 10 ns, and the KLU solver each moved the stop to another sample without removing it, so the row stays pending.
 
+- **Timestep too small at the trip point, traced.** With the preamp bodies on VDD, tt sample 13 of the 30-sample trip run stopped at its falling trip. We logged every Newton iteration of that sample's deck through a wrapper around the kit's compiled models, outside the project. STAGE1 did not settle in the 100 ns step at the crossing. It cycled between 0.51 and 0.97 V for 78 iterations and then diverged, and ngspice starts the shorter retries from the diverged solution, where the models return NaN. The loop behind it ran through the shared bias line. As OUT falls, the channel charge of the comparator's M6 (24 um2 of gate) pulls VBP down by about 8.5 mV, every preamp tail on VBP steps up, the large mirror gates on OUTN hold the mirrored current, and OUTP (the comparator's INN) rises by about 13 mV, which pushes the comparator further through its decision. Newton failed at the falling crossing in 87 of the 90 samples and recovered in all but one. A separate ideal bias for the preamp tails or for M6 removed those failures, and one for the comparator tail did not. Fix: M6 takes VBP through 540 kOhm of rhigh (w=0.5u l=200u) with a 0.6 pF MIM from its gate to VDD.
+- **The same stop at the rising trip.** With the RC alone, tt sample 1 stopped at its rising trip instead. There the output Schmitt trigger flipped inside one 12 ns step while IN rose on the 3 uA of M6, and the flip kicked IN back by about 150 mV through M2 and M3. Its minimum-length feedback devices gave about 0.8 V of hysteresis and a hard snap. Fix: M5 and M6 of the output cell at l=4u, which leaves 50 to 90 mV of hysteresis (1.52/1.45 V at tt, 1.39/1.30 V at ss_cold, 1.69/1.64 V at ff_hot, cell alone). Newton failures at the rising crossing went from 44 of 90 samples to none.
+- With both fixes, `signoff sim signoff/reuvmon.toml trip --corner tt,ss_cold,ff_hot --samples 30` gives all 90 values on the schematic. The falling trip is 1.0998 V mean (1.0822 to 1.1173 V at 3 sigma) at tt, 1.0993 V (1.0823 to 1.1163 V) at ss_cold and 1.1012 V (1.0832 to 1.1192 V) at ff_hot. The iteration counts above are from the same decks. A run with the RC alone and without abstol, trtol and rshunt stopped on 6 of 90 samples, so those options stay.
+
 ## Bias and power-on hold
 
 - **Bias too slow on the supply ramp (16 to 18 us at ss_cold).** Half current in the resistor branch and a decoupling capacitor on VBP could not follow the ramp. Fix: full unit current in both branches, 0.3 pF on VBP, a quarter-unit release sink on the start-up node and a MIM from it to VDD.
