@@ -36,11 +36,11 @@ Every schematic is the source and is edited directly in xschem's file format. A 
 
 ## Results
 
-The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/preamp_layout.png`) and pass DRC and LVS in `signoff/preamp.toml`. Every row that uses the preamp simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The figures below are from `signoff sim` runs of the benches at their corners on commit 753635f and its layout update, with trip, rf and loop on the design of commit 8ef3d5c, and CI reruns them all. The output cell's Schmitt feedback devices were lengthened after these runs.
+The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/preamp_layout.png`) and pass DRC and LVS in `signoff/preamp.toml`. Every row that uses the preamp simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The figures below are from `signoff sim` runs of the benches at their corners outside CI: the trip rows from commit 69df207 (`doc/mismatch.md`), the rf, loop and cwstep figures on the extracted preamp from commit 8ef3d5c, and the other rows from commit 753635f on the schematic. The output cell's NBOR rise delay and its longer Schmitt feedback devices came after some of these runs, so CI's own run of this commit is the figure of record.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0871 to 1.1125 | 1.0871 to 1.1135 (both) | | schematic |
+| falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0871 to 1.1125 | 1.0873 to 1.1120 | 1.0871 to 1.1135 | schematic |
 | hysteresis (mV) | 20 to 40 | 31.8 | 32.2 | 29.8 | schematic |
 | trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.25 | +0.35 | +0.19 | extracted |
 | trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.28 | +1.40 | +0.87 | extracted |
