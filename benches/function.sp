@@ -13,8 +13,14 @@ vbase base 0 pwl(0 1.2 40u 1.2 45u 1.12 53u 1.12 54u 1.08 60u 1.08 60.5u 1.2 64u
 bfell 0 fell i = (v(nbor) < {vdd/2} && time > 72e-6 && v(fell) < 1) ? 10e-6 : 0
 cfell fell 0 1p
 rfell fell 0 1g
-bmon monsrc 0 v = v(base) + 0.028 * min(max((v(fell) - 0.4) * 5, 0), 1) * (time < 77.5e-6 ? 1 : 0)
+bmon monsrc 0 v = v(base) + 0.028 * min(max((v(fell) - 0.4) * 5, 0), 1) * (time < 77e-6 ? 1 : 0)
 lfeed monsrc vmon 1u
+
+* KICK CHECK
+* The NBOR rise delay would hide a short false 'good' on the quick return, so the comparator's
+* own decision is watched too: once the latch has set, the kick network must have moved the tap
+* by the hysteresis step, and the comparator must stay at 'bad' until the pin rises again at 77 us.
+bkickwin kickwin 0 v = v(xdut.good) * (v(fell) > 0.4 ? 1 : 0) * (time < 77e-6 ? 1 : 0)
 
 * CW, 0.5 V peak at 100 MHz, raised over 2 us as immunity tests step their power
 venvelope envelope 0 pwl(0 0 46u 0 48u 0.5 57u 0.5 58u 0)
@@ -38,9 +44,10 @@ cload nbor 0 1p
 .meas tran released_min_v min v(nbor) from=68.5u to=70u
 .meas tran quick_fall_at when v(nbor)='vdd/2' fall=1 from=72u
 .meas tran quick_return_max_v max v(nbor) from=74u to=77u
+.meas tran quick_return_good_max_v max v(kickwin) from=72u to=77u
 .meas tran final_min_v min v(nbor) from=80u to=81u
 .meas tran vmon_cw_max max v(vmon) from=50u to=53u
 .meas tran vmon_cw_min min v(vmon) from=50u to=53u
 .meas tran vmon_peak_v param='(vmon_cw_max-vmon_cw_min)/2'
-.meas tran errors param='(powered_min_v < vdd/2) + (cw_high_min_v < vdd/2) + (cw_low_max_v > vdd/2) + (recovered_min_v < vdd/2) + (droop_max_v > vdd/2) + (released_min_v < vdd/2) + (quick_return_max_v > vdd/2) + (final_min_v < vdd/2)'
+.meas tran errors param='(powered_min_v < vdd/2) + (cw_high_min_v < vdd/2) + (cw_low_max_v > vdd/2) + (recovered_min_v < vdd/2) + (droop_max_v > vdd/2) + (released_min_v < vdd/2) + (quick_return_max_v > vdd/2) + (quick_return_good_max_v > vdd/2) + (final_min_v < vdd/2)'
 .end

@@ -36,20 +36,20 @@ Every schematic is the source and is edited directly in xschem's file format. A 
 
 ## Results
 
-The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/preamp_layout.png`) and pass DRC and LVS in `signoff/preamp.toml`. Every row that uses the preamp simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The figures below are from `signoff sim` runs of the benches at their corners outside CI: the trip rows from commit 69df207 (`doc/mismatch.md`), the rf, loop and cwstep figures on the extracted preamp from commit 8ef3d5c, and the other rows from commit 753635f on the schematic. The output cell's NBOR rise delay and its longer Schmitt feedback devices came after some of these runs, so CI's own run of this commit is the figure of record.
+The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/preamp_layout.png`) and pass DRC and LVS in `signoff/preamp.toml`. Every row that uses the preamp simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The corner figures below are from CI's `signoff run signoff/reuvmon.toml` of commit 92ccd56 on a clean clone, whose circuits are those of this commit, and the trip row is the mean and 3 sigma of its 30 samples a corner. The 300-sample run at tt and the supply crossings are in `doc/mismatch.md`.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0871 to 1.1125 | 1.0873 to 1.1120 | 1.0871 to 1.1135 | schematic |
-| hysteresis (mV) | 20 to 40 | 31.8 | 32.2 | 29.8 | schematic |
+| falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0871 to 1.1125 | 1.0873 to 1.1120 | 1.0871 to 1.1136 | schematic, extracted preamp |
+| hysteresis (mV) | 20 to 40 | 31.8 | 32.2 | 30.8 | schematic, extracted preamp |
 | trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.25 | +0.35 | +0.19 | extracted |
 | trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.28 | +1.40 | +0.87 | extracted |
-| tap transfer at 100 MHz (% of DC ratio) | at least 95 | 100.6 | 101.5 | 99.4 | schematic |
-| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 126 | 175 | 85 | schematic |
-| highest NBOR on the 10 us supply ramp (mV) | at most 400 | 1.9 | 2.3 | 2.0 | schematic |
-| NBOR release after the ramp (us) | at most 20 | 5.7 | 11.3 | 1.2 | schematic |
-| supply current, pin at 1.2 V (uA) | at most 40 | 27.7 | | | schematic |
-| wrong NBOR states in the function sequence | 0 | 0 | 0 | 0 | schematic |
+| tap transfer at 100 MHz (% of DC ratio) | at least 95 | 99.8 | 100.8 | 98.6 | schematic, extracted preamp |
+| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 172 | 242 | 115 | schematic, extracted preamp |
+| highest NBOR on the 10 us supply ramp (mV) | at most 400 | 1.7 | 2.1 | 1.9 | schematic, extracted preamp |
+| NBOR release after the ramp (us) | at most 20 | 5.6 | 11.3 | 1.1 | schematic, extracted preamp |
+| supply current, pin at 1.2 V (uA) | at most 40 | 27.7 | | | schematic, extracted preamp |
+| wrong NBOR states in the function sequence | 0 | 0 | 0 | 0 | schematic, extracted preamp |
 | replica loop phase margin, tap side (deg) | at least 45 | 64.9 | 64.7 | 64.8 | extracted |
 | replica loop phase margin, reference side (deg) | at least 45 | 64.6 | 64.3 | 64.5 | extracted |
 | bias settled from the ramp start (us) | at most 15 | 8.6 | 10.7 | 7.9 | schematic |
@@ -57,13 +57,13 @@ The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/pr
 
 The replica loops cross over at 0.44 to 0.52 MHz with a DC loop gain of 140 to 170 (loop bench, extracted preamp). After 0.5 V peak CW at 100 MHz switches on, the shift is back within 1 mV of its final value in 0.7 to 0.9 us (cwstep bench, extracted). Under 1 V peak CW at 30 MHz the GATE ripple is 60 to 111 mV peak to peak on the schematic, far above the 5 mV that the plan aimed for, and the rf rows are met with it.
 
-Burst response: with the pin at 1.080 V and at 1.140 V, three 100 MHz bursts of 0.5 V peak (2 us on, 2 us off, 50 ns edges) leave NBOR in its correct state at every corner, with no wrong time (burst bench, extracted preamp, run before the Schmitt change). NBOR rises about 1 us after the comparator reports a good rail, so a short false 'good' at a burst onset does not reach it, while NBOR still falls within the step row's time.
+Burst response: with the pin at 1.080 V and at 1.140 V, three 100 MHz bursts of 0.5 V peak (2 us on, 2 us off, 50 ns edges) leave NBOR in its correct state at every corner, with no wrong time (burst bench in the same CI run, extracted preamp). NBOR rises about 1 us after the comparator reports a good rail, so a short false 'good' at a burst onset does not reach it, while NBOR still falls within the step row's time.
 
 Extracted wiring capacitance of the source nodes (`signoff extract signoff/preamp.toml preamp`, sum of the C elements on each net): S1 25.8 fF, S2 26.7 fF, S1P 25.7 fF, S2P 26.2 fF, S1N 26.8 fF, S2N 26.6 fF. Every PMOS of the preamp has its body on VDD and shares one well on the supply, so no well junction sits on these nodes. Their diffusion junctions come from the device model, with the same extracted areas on all six.
 
 For comparison with a plain pair, the rf bench with both degeneration gates tied to VBS and the replica loops opened reads -32.6 mV at tt, -46.2 mV at ss_cold and -21.0 mV at ff_hot (`signoff sim signoff/reuvmon.toml rf_plain`, schematic), against +0.25, +0.35 and +0.19 mV with the loops closed on the extracted preamp. Mismatch runs are in `doc/mismatch.md`, the crossings of the corners in `doc/crossings.md` (run on the first cut, before the loop and layout changes), the design review in `doc/design_review.rst` and the failures met on the way in `doc/failures.md`.
 
-Three planted faults in `tests/faults/` are patches that signoff applies to a copy of the project. `replica_tap_input` feeds the tap-side replica the tap itself, and `kick_to_ground` wires the kick network to VSS; each must fail the function row at tt. `replica_drain_on_main` straps the tap-side replica input's drain to OUTP in the layout script, and LVS in the preamp configuration must refuse it.
+Three planted faults in `tests/faults/` are patches that signoff applies to a copy of the project. `replica_tap_input` feeds the tap-side replica the tap itself, and `kick_to_ground` wires the kick network to VSS. Each must fail the function row at tt. The NBOR rise delay would hide a missing kick at NBOR, so the function bench also counts the comparator's own 'good' on the quick return to 1.118 V after NBOR falls. `replica_drain_on_main` straps the tap-side replica input's drain to OUTP in the layout script, and LVS in the preamp configuration must refuse it.
 
 There is no synthesised logic in reuvmon. Rows not met yet stand in `signoff/pending` with their reasons, and CI prints that list.
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair slow devices with cold, low supply and weak passives, and fast devices with hot, high supply and strong passives. We ran each block's shortest bench once more at the crossings that the specification's ranges allow. Each deck is the ss_cold run deck that `signoff sim` leaves, with its model sections, temperature and supply edited by a short script outside the project and run by ngspice alone. All figures are from the schematic with estimated wire loads, one nominal sample each, and none of these runs is part of CI.
+The locked corners pair slow devices with cold, low supply and weak passives, and fast devices with hot, high supply and strong passives. We ran each block's shortest bench once more at the crossings that the specification's ranges allow. Each deck is the ss_cold run deck that `signoff sim` leaves, with its model sections, temperature and supply edited by a short script outside the project and run by ngspice alone. All figures are from the schematic with estimated wire loads, one nominal sample each, and none of these runs is part of CI. They were run on the first cut, before the replica loop was retuned, the preamp was drawn and the output cell gained its rise delay, so they do not describe the current design. The trip row at the two supply crossings was rerun on the current design and is in the mismatch record.
 
 | crossing | devices | passives | temperature | VDD |
 |---|---|---|---|---|

@@ -46,6 +46,7 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **The burst bench showed no false 'good' with the pin at 1.080 V.** Before the rise delay, the comparator output stayed low through every burst at tt, ss_cold and ff_hot (burst bench, schematic), so the case that the rise delay is meant for did not appear at that level. With the pin at 1.110 V (`--at low=1.11`) each burst onset raised NBOR. BOR and KICK followed it and flipped the hysteresis, so NBOR then stayed high until the burst ended, 3 errors and about 5.7 us wrong at tt and at ss_cold. That level is kept as the check that a false 'good' is swallowed.
 - **ngspice has no sum() for vectors.** The first burst deck stopped at the crossing count. The count and the wrong time use mean() times length() instead.
 - **The quick return in the function bench did not catch a missing kick network.** The pin stepped back to 1.118 V at a fixed time, 0.7 us after NBOR fell, when the resistive hysteresis had already settled, so the bench read no error at tt with C_K cut away. Fix: a latch in the bench times the return from the NBOR edge (about 40 ns after it). With C_K cut away NBOR then rises again and the bench counts one error, and the planted fault kick_to_ground keeps that case in CI.
+- **The rise delay hid a missing kick network.** With the NBOR rise delay in the output cell, the planted fault kick_to_ground no longer failed the function bench (CI on commit 079dbd8). With C_K's far end on VSS the comparator reported 'good' again on the quick return to 1.118 V, while the tap relaxed to its new ratio with its 0.4 us time constant, but NBOR needs about 1 us of 'good' before it rises. Fix: the bench also watches the comparator's own output from the NBOR edge until the pin rises again, and counts an error if it reports 'good'. At tt the design holds it at 25 mV, and with the fault it reaches 3.3 V (function bench at tt with the extracted preamp, commit 92ccd56 with the new bench).
 - **A flat preamp output stopped the rf measurement with a divide error.** With the stand-in clipped, the gain secant was zero and the shift was divided by it before the window check. Fix: the shift is withheld with its own message when the gain is under 0.1, and computed only inside the window check.
 
 ## Preamp layout
