@@ -40,6 +40,7 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **Trip moved by 35 to 170 mV at ff_hot with the inputs near 0.6 V.** With the pair's body on its source the pair left saturation. Fix: pair body on VDD.
 - **NBOR rise delay from a bias mirror spread from 0.74 to 1.50 us.** The first rise delay charged the 0.18 pF timing capacitor from a quarter-unit PMOS on VBP. The bias current moves further over the corners than VDD moves the threshold of the following inverter, so the delay doubled from ff_hot to ss_cold (output and bias cells alone, schematic). Fix: a long PMOS (w=0.3u l=90u) with its gate on TRIGGER charges the capacitor. Its current rises with VDD, and the delay reads 1.03 us at tt and 1.07 us at ss_cold and ff_hot in the same test.
 - **A longer charging device gave a shorter delay.** With a switch between the long PMOS and the timing node, the channel charge of the long device was dumped onto the node as the switch closed. Going from l=150u to l=190u shortened the delay at ss_cold and ff_hot. Fix: no switch, the long device itself takes TRIGGER on its gate.
+- **More trip samples stopped once the rise delay was added.** On a branch whose comparator still took the shared VBP, 9 of 62 mismatch samples at tt and ff_hot stopped with 'timestep too small' with the l=90u charging device, and a device of l=30u into 0.66 pF gave the same delay with 2 stops in 60. With the local comparator mirror every sample runs with l=90u (90 in CI and 300 at tt, commit 92ccd56), so the design keeps l=90u and the 0.18 pF capacitor, a quarter of the other's area.
 
 ## Testbenches
 
