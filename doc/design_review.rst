@@ -108,9 +108,11 @@ Second review
        hysteresis step as NBOR switches. A 200 kOhm rhigh in series gives that
        path a pole near 7 ns.
      - function bench: on a slow fall through the trip the pin returns to
-       1.118 V about 40 ns after NBOR falls. The planted fault that wires the
-       kick network to VSS releases NBOR there at tt, and the design holds it
-       low at every corner
+       1.118 V about 40 ns after NBOR falls, and the comparator must stay at
+       'bad' while NBOR stays low. The planted fault that wires the kick
+       network to VSS makes the comparator report 'good' there at tt (the
+       NBOR rise delay then hides it at NBOR), and the design holds both at
+       every corner
 
 Review of the first cut
 -----------------------
