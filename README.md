@@ -65,7 +65,7 @@ For comparison with a plain pair, the rf bench with both degeneration gates tied
 
 Three planted faults in `tests/faults/` are patches that signoff applies to a copy of the project. `replica_tap_input` feeds the tap-side replica the tap itself, and `kick_to_ground` wires the kick network to VSS. Each must fail the function row at tt. The NBOR rise delay would hide a missing kick at NBOR, so the function bench also counts the comparator's own 'good' on the quick return to 1.118 V after NBOR falls. `replica_drain_on_main` straps the tap-side replica input's drain to OUTP in the layout script, and LVS in the preamp configuration must refuse it.
 
-There is no synthesised logic in reuvmon. Rows not met yet stand in `signoff/pending` with their reasons, and CI prints that list.
+There is no synthesised logic in reuvmon. The only gates are sg13_hv transistors in the output cell, and the kit's standard cells run from the 1.2 V rail that reuvmon judges, so there is no OpenROAD flow, and signoff reports its logic checks as not applicable for that reason. Rows not met yet stand in `signoff/pending` with their reasons, and CI prints that list.
 
 ## Set-up
 
