@@ -24,8 +24,8 @@ The leaves are xschem schematics in `xschem/`, netlisted by the Makefile. The to
 | cell | ports | contents |
 |---|---|---|
 | divider | VMON TAP0..TAP8 BOR KICK VSS | 96 rhigh units (R_T, trim ladder, R_B, R_H), M_H, C_T, C_B, C_K with R_K |
-| filters | INP INN INP_LP INN_LP CTRLP CTRLN GATEP GATEN VSS | two input low-passes (200 kOhm rppd, 0.35 pF), two gate filters (50 kOhm rppd, 1.5 pF) |
-| preamp | VDD VSS INP INN INP_LP INN_LP OUTP OUTN CTRLP GATEP CTRLN GATEN VBS VBP | main pair, two replica pairs with 1 pF on CTRL, VBS generator |
+| filters | INP INN INP_LP INN_LP CTRLP CTRLN GATEP GATEN VSS | two input low-passes (200 kOhm rppd, 0.35 pF), two gate filters (150 kOhm rppd, 0.8 pF) |
+| preamp | VDD VSS INP INN INP_LP INN_LP OUTP OUTN CTRLP GATEP CTRLN GATEN VBS VBP | main pair, two replica pairs with 0.3 pF on CTRL, VBS generator |
 | comparator | VDD VSS INP INN OUT VBP VBN | PMOS-input stage and NMOS common-source stage, 3 uA each |
 | output | VDD VSS IN PGOOD NBOR BOR KICK VBP | Schmitt trigger, 1 us delay on the good edge, NBOR driver gated by PGOOD, BOR, KICK |
 | por | VDD VSS PGOOD VBP VBN | threshold-chain level detector and MIM hold timer |
