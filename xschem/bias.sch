@@ -4,77 +4,103 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -500 0 0 {name=p_VDD lab=VDD}
-C {iopin.sym} -600 -460 0 0 {name=p_VSS lab=VSS}
-C {opin.sym} -600 -420 0 0 {name=p_VBP lab=VBP}
-C {opin.sym} -600 -380 0 0 {name=p_VBN lab=VBN}
-T {CORE} -400 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -400 0 0 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -370 0 1 {name=l1 lab=VBP}
-C {lab_pin.sym} -320 -400 0 0 {name=l2 lab=VBP}
-C {lab_pin.sym} -280 -430 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} -280 -400 0 1 {name=l4 lab=VDD}
-T {unit, sets VBP} -240 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -370 0 1 {name=l5 lab=VBN}
-C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=VBP}
-C {lab_pin.sym} 20 -430 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 20 -400 0 1 {name=l8 lab=VDD}
-T {unit mirror of M3} 60 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -200 0 0 {name=M2 l=4u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 -230 0 1 {name=l9 lab=VBP}
-C {lab_pin.sym} -320 -200 0 0 {name=l10 lab=VBN}
-C {lab_pin.sym} -280 -170 0 1 {name=l11 lab=RS}
-C {lab_pin.sym} -280 -200 0 1 {name=l12 lab=VSS}
-T {four units, K = 4} -240 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l13 lab=VBN}
-C {lab_pin.sym} -20 -200 0 0 {name=l14 lab=VBN}
-C {lab_pin.sym} 20 -170 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 20 -200 0 1 {name=l16 lab=VSS}
-T {unit, sets VBN} 60 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -280 -50 0 0 {name=R1 w=0.5e-6 l=262e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -280 -80 0 1 {name=l17 lab=RS}
-C {lab_pin.sym} -280 -20 0 1 {name=l18 lab=VSS}
-T {rppd for low drift, 1 uA at tt} -240 -60 0 0 0.2 0.2 {}
-T {START-UP} 300 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=M7 l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -370 0 1 {name=l19 lab=KICK}
-C {lab_pin.sym} 380 -400 0 0 {name=l20 lab=VSS}
-C {lab_pin.sym} 420 -430 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 420 -400 0 1 {name=l22 lab=VDD}
-T {long, 50 nA pull-up} 460 -410 0 0 0.2 0.2 {}
-T {Gate on VSS, not VBN. Its large gate area on VBN couples a falling VDD into VBN and stalls the core.} 300 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -400 0 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -430 0 1 {name=l23 lab=KICK}
-C {lab_pin.sym} 800 -370 0 1 {name=l24 lab=VDD}
-T {0.6 pF, KICK follows a VDD ramp} 840 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -200 0 0 {name=M6 l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 1 {name=l25 lab=KICK}
-C {lab_pin.sym} 380 -200 0 0 {name=l26 lab=VBN}
-C {lab_pin.sym} 420 -170 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 420 -200 0 1 {name=l28 lab=VSS}
-T {quarter unit, releases KICK} 460 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=M5 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 1 {name=l29 lab=VBP}
-C {lab_pin.sym} 780 -200 0 0 {name=l30 lab=KICK}
-C {lab_pin.sym} 820 -170 0 1 {name=l31 lab=VBN}
-C {lab_pin.sym} 820 -200 0 1 {name=l32 lab=VSS}
-T {injects into the dead core} 860 -210 0 0 0.2 0.2 {}
-T {DECOUPLING} -400 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 150 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -300 120 0 1 {name=l33 lab=VBP}
-C {lab_pin.sym} -300 180 0 1 {name=l34 lab=VDD}
-T {0.3 pF against kick-back} -260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 120 0 1 {name=l35 lab=VBN}
-C {lab_pin.sym} 0 180 0 1 {name=l36 lab=VSS}
-T {0.3 pF against kick-back} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 150 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 120 0 1 {name=l37 lab=VBP}
-C {lab_pin.sym} 300 180 0 1 {name=l38 lab=VSS}
-T {VBP route} 340 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 450 150 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 450 120 0 1 {name=l39 lab=VBN}
-C {lab_pin.sym} 450 180 0 1 {name=l40 lab=VSS}
-T {VBN route} 490 140 0 0 0.2 0.2 {}
+T {CORE} 120 -740 0 0 0.2 0.2 {}
+T {unit, sets VBP} 230 -610 0 1 0.2 0.2 {}
+T {unit mirror of M3} 660 -610 0 0 0.2 0.2 {}
+T {four units, K = 4} 230 -340 0 1 0.2 0.2 {}
+T {unit, sets VBN} 660 -340 0 0 0.2 0.2 {}
+T {rppd for low drift, 1 uA at tt} 430 -190 0 0 0.2 0.2 {}
+T {0.3 pF against kick-back} 190 -475 0 1 0.2 0.2 {}
+T {VBP route} 85 -330 0 1 0.2 0.2 {}
+T {0.3 pF against kick-back} 715 -310 0 0 0.2 0.2 {}
+T {VBN route} 855 -310 0 0 0.2 0.2 {}
+T {START-UP} 1100 -740 0 0 0.2 0.2 {}
+T {Gate on VSS, not VBN. Its large gate area on VBN couples a falling VDD into VBN and stalls the core.} 1100 -710 0 0 0.2 0.2 {}
+T {long, 50 nA pull-up} 1210 -610 0 1 0.2 0.2 {}
+T {0.6 pF, KICK follows a VDD ramp} 1480 -560 0 0 0.2 0.2 {}
+T {quarter unit, releases KICK} 1400 -310 0 0 0.2 0.2 {}
+T {injects into the dead core} 1800 -450 0 0 0.2 0.2 {}
+N 320 -640 320 -600 {lab=VDD}
+N 560 -640 560 -600 {lab=VDD}
+N 360 -570 400 -570 {lab=VBP}
+N 400 -570 520 -570 {lab=VBP}
+N 400 -570 400 -500 {lab=VBP}
+N 320 -500 400 -500 {lab=VBP}
+N 320 -540 320 -500 {lab=VBP}
+N 320 -500 320 -440 {lab=VBP}
+N 320 -440 320 -330 {lab=VBP}
+N 560 -540 560 -440 {lab=VBN}
+N 560 -440 560 -370 {lab=VBN}
+N 560 -370 560 -330 {lab=VBN}
+N 360 -300 480 -300 {lab=VBN}
+N 480 -300 520 -300 {lab=VBN}
+N 480 -370 480 -300 {lab=VBN}
+N 480 -370 560 -370 {lab=VBN}
+N 320 -270 320 -240 {lab=RS}
+N 320 -240 320 -210 {lab=RS}
+N 320 -150 320 -40 {lab=VSS}
+N 560 -270 560 -40 {lab=VSS}
+N 0 -440 100 -440 {lab=VBP}
+N 100 -440 220 -440 {lab=VBP}
+N 220 -440 320 -440 {lab=VBP}
+N 220 -640 220 -550 {lab=VDD}
+N 220 -490 220 -440 {lab=VBP}
+N 100 -440 100 -410 {lab=VBP}
+N 100 -350 100 -40 {lab=VSS}
+N 560 -440 700 -440 {lab=VBN}
+N 700 -440 840 -440 {lab=VBN}
+N 840 -440 920 -440 {lab=VBN}
+N 700 -440 700 -410 {lab=VBN}
+N 700 -350 700 -40 {lab=VSS}
+N 840 -440 840 -410 {lab=VBN}
+N 840 -350 840 -40 {lab=VSS}
+N 1300 -640 1300 -600 {lab=VDD}
+N 1300 -540 1300 -440 {lab=KICK}
+N 1300 -440 1300 -330 {lab=KICK}
+N 1300 -270 1300 -40 {lab=VSS}
+N 1460 -640 1460 -550 {lab=VDD}
+N 1460 -490 1460 -440 {lab=KICK}
+N 1300 -440 1380 -440 {lab=KICK}
+N 1380 -440 1460 -440 {lab=KICK}
+N 1460 -440 1660 -440 {lab=KICK}
+N -100 -640 220 -640 {lab=VDD}
+N 220 -640 320 -640 {lab=VDD}
+N 320 -640 560 -640 {lab=VDD}
+N 560 -640 1300 -640 {lab=VDD}
+N 1300 -640 1460 -640 {lab=VDD}
+N -100 -40 100 -40 {lab=VSS}
+N 100 -40 320 -40 {lab=VSS}
+N 320 -40 560 -40 {lab=VSS}
+N 560 -40 700 -40 {lab=VSS}
+N 700 -40 840 -40 {lab=VSS}
+N 840 -40 1300 -40 {lab=VSS}
+C {iopin.sym} -100 -640 0 1 {name=p_VDD lab=VDD}
+C {iopin.sym} -100 -40 0 1 {name=p_VSS lab=VSS}
+C {opin.sym} 0 -440 0 1 {name=p_VBP lab=VBP}
+C {opin.sym} 920 -440 0 0 {name=p_VBN lab=VBN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -570 0 1 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -570 0 0 {name=M4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 1 {name=M2 l=4u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 -300 0 0 {name=M1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 320 -180 0 0 {name=R1 w=0.5e-6 l=262e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -570 0 0 {name=M7 l=600u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1460 -520 2 0 {name=C3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -300 0 0 {name=M6 l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 -440 0 0 {name=M5 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 220 -520 2 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -380 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 -380 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 840 -380 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 320 -570 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 560 -570 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 320 -300 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 560 -300 0 1 {name=l4 lab=VSS}
+C {lab_wire.sym} 320 -240 0 0 {name=l5 lab=RS}
+C {lab_pin.sym} 1300 -570 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 1300 -300 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 1700 -440 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 1260 -570 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 1260 -300 0 0 {name=l10 lab=VBN}
+C {lab_wire.sym} 1380 -440 0 0 {name=l11 lab=KICK}
+C {lab_pin.sym} 1700 -470 0 1 {name=l12 lab=VBP}
+C {lab_pin.sym} 1700 -410 0 1 {name=l13 lab=VBN}
