@@ -9,7 +9,8 @@ vbase base 0 pwl(0 1.2 40u 1.2 45u 1.12 53u 1.12 54u 1.08 60u 1.08 60.5u 1.2 64u
 
 * QUICK RETURN
 * About 40 ns after NBOR falls on the slow fall, the pin returns to 1.118 V within 20 ns, before the
-* resistive hysteresis has settled. The latch node fell times the return from the NBOR edge itself.
+* resistive hysteresis has settled, and holds there until 77 us, where the pin starts its rise. The
+* latch node fell times the return from the NBOR edge itself.
 bfell 0 fell i = (v(nbor) < {vdd/2} && time > 72e-6 && v(fell) < 1) ? 10e-6 : 0
 cfell fell 0 1p
 rfell fell 0 1g
@@ -20,7 +21,7 @@ lfeed monsrc vmon 1u
 * The NBOR rise delay would hide a short false 'good' on the quick return, so the comparator's
 * own decision is watched too: once the latch has set, the kick network must have moved the tap
 * by the hysteresis step, and the comparator must stay at 'bad' until the pin rises again at 77 us.
-bkickwin kickwin 0 v = v(xdut.good) * (v(fell) > 0.4 ? 1 : 0) * (time < 77e-6 ? 1 : 0)
+bkickwin kickwin 0 v = v(xdut.good) * (v(fell) > 0.4 ? 1 : 0)
 
 * CW, 0.5 V peak at 100 MHz, raised over 2 us as immunity tests step their power
 venvelope envelope 0 pwl(0 0 46u 0 48u 0.5 57u 0.5 58u 0)

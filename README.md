@@ -61,7 +61,7 @@ Burst response: with the pin at 1.080 V and at 1.140 V, three 100 MHz bursts of 
 
 Extracted wiring capacitance of the source nodes (`signoff extract signoff/preamp.toml preamp`, sum of the C elements on each net): S1 25.8 fF, S2 26.7 fF, S1P 25.7 fF, S2P 26.2 fF, S1N 26.8 fF, S2N 26.6 fF. Every PMOS of the preamp has its body on VDD and shares one well on the supply, so no well junction sits on these nodes. Their diffusion junctions come from the device model, with the same extracted areas on all six.
 
-For comparison with a plain pair, the rf bench with both degeneration gates tied to VBS and the replica loops opened reads -32.6 mV at tt, -46.2 mV at ss_cold and -21.0 mV at ff_hot (`signoff sim signoff/reuvmon.toml rf_plain`, schematic), against +0.25, +0.35 and +0.19 mV with the loops closed on the extracted preamp. Mismatch runs are in `doc/mismatch.md`, the crossings of the corners in `doc/crossings.md` (run on the first cut, before the loop and layout changes), the design review in `doc/design_review.rst` and the failures met on the way in `doc/failures.md`.
+For comparison with a plain pair, the rf bench with both degeneration gates tied to VBS and the replica loops opened reads -23.95 mV at tt, -34.21 mV at ss_cold and -15.47 mV at ff_hot (`signoff sim signoff/reuvmon.toml rf_plain --corner tt,ss_cold,ff_hot` on commit ef90963, extracted preamp), against +0.25, +0.35 and +0.19 mV with the loops closed (CI run above, extracted preamp). Mismatch runs are in `doc/mismatch.md`, the crossings of the corners in `doc/crossings.md` (run on the first cut, before the loop and layout changes), the design review in `doc/design_review.rst` and the failures met on the way in `doc/failures.md`.
 
 Three planted faults in `tests/faults/` are patches that signoff applies to a copy of the project. `replica_tap_input` feeds the tap-side replica the tap itself, and `kick_to_ground` wires the kick network to VSS. Each must fail the function row at tt. The NBOR rise delay would hide a missing kick at NBOR, so the function bench also counts the comparator's own 'good' on the quick return to 1.118 V after NBOR falls. `replica_drain_on_main` straps the tap-side replica input's drain to OUTP in the layout script, and LVS in the preamp configuration must refuse it.
 
