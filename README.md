@@ -36,26 +36,26 @@ Every schematic is the source and is edited directly in xschem's file format. A 
 
 ## Results
 
-The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/preamp_layout.png`) and pass DRC and LVS in `signoff/preamp.toml`. Every row that uses the preamp simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The corner figures below are from CI's `signoff run signoff/reuvmon.toml` of commit 92ccd56 on a clean clone, whose circuits are those of this commit, and the trip row is the mean and 3 sigma of its 30 samples a corner. The 300-sample run at tt and the supply crossings are in `doc/mismatch.md`.
+The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/preamp_layout.png`) and pass DRC and LVS in `signoff/preamp.toml`. Every row that uses the preamp simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The corner figures below are from CI's `signoff run signoff/reuvmon.toml` of commit 92ccd56 on a clean clone, whose circuits are those of this commit; CI's run of commit be6dc4f on a clean clone gave the same figures to the digits shown. The trip row is the mean and 3 sigma of its 30 samples a corner. In the source column, "schematic, extracted preamp" means the preamp's extracted netlist with every other cell as a schematic with estimated wire loads. The 300-sample run at tt and the supply crossings are in `doc/mismatch.md`.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0871 to 1.1125 | 1.0873 to 1.1120 | 1.0871 to 1.1136 | schematic, extracted preamp |
 | hysteresis (mV) | 20 to 40 | 31.8 | 32.2 | 30.8 | schematic, extracted preamp |
-| trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.25 | +0.35 | +0.19 | extracted |
-| trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.28 | +1.40 | +0.87 | extracted |
+| trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.25 | +0.35 | +0.19 | schematic, extracted preamp |
+| trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.28 | +1.40 | +0.87 | schematic, extracted preamp |
 | tap transfer at 100 MHz (% of DC ratio) | at least 95 | 99.8 | 100.8 | 98.6 | schematic, extracted preamp |
 | NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 172 | 242 | 115 | schematic, extracted preamp |
 | highest NBOR on the 10 us supply ramp (mV) | at most 400 | 1.7 | 2.1 | 1.9 | schematic, extracted preamp |
 | NBOR release after the ramp (us) | at most 20 | 5.6 | 11.3 | 1.1 | schematic, extracted preamp |
 | supply current, pin at 1.2 V (uA) | at most 40 | 27.7 | | | schematic, extracted preamp |
 | wrong NBOR states in the function sequence | 0 | 0 | 0 | 0 | schematic, extracted preamp |
-| replica loop phase margin, tap side (deg) | at least 45 | 64.9 | 64.7 | 64.8 | extracted |
-| replica loop phase margin, reference side (deg) | at least 45 | 64.6 | 64.3 | 64.5 | extracted |
+| replica loop phase margin, tap side (deg) | at least 45 | 64.9 | 64.7 | 64.8 | schematic, extracted preamp |
+| replica loop phase margin, reference side (deg) | at least 45 | 64.6 | 64.3 | 64.5 | schematic, extracted preamp |
 | bias settled from the ramp start (us) | at most 15 | 8.6 | 10.7 | 7.9 | schematic |
-| wrong NBOR states under bursts, stretch | 0 | 0 | 0 | 0 | extracted preamp |
+| wrong NBOR states under bursts, stretch | 0 | 0 | 0 | 0 | schematic, extracted preamp |
 
-The replica loops cross over at 0.44 to 0.52 MHz with a DC loop gain of 140 to 170 (loop bench, extracted preamp). After 0.5 V peak CW at 100 MHz switches on, the shift is back within 1 mV of its final value in 0.7 to 0.9 us (cwstep bench, extracted). Under 1 V peak CW at 30 MHz the GATE ripple is 60 to 111 mV peak to peak on the schematic, far above the 5 mV that the plan aimed for, and the rf rows are met with it.
+The replica loops cross over at 0.44 to 0.52 MHz with a DC loop gain of 140 to 170 (`signoff sim` of the loop bench at the three corners on commit 8ef3d5c, schematic with the extracted preamp). After 0.5 V peak CW at 100 MHz switches on, the shift is back within 1 mV of its final value in 0.7 to 0.9 us (cwstep bench in the same runs; CI does not run it). Under 1 V peak CW at 30 MHz the GATE ripple is 60 to 111 mV peak to peak (loop bench on commit 753635f, schematic, before the preamp was drawn), far above the 5 mV that the plan aimed for, and the rf rows are met with it.
 
 Burst response: with the pin at 1.080 V and at 1.140 V, three 100 MHz bursts of 0.5 V peak (2 us on, 2 us off, 50 ns edges) leave NBOR in its correct state at every corner, with no wrong time (burst bench in the same CI run, extracted preamp). NBOR rises about 1 us after the comparator reports a good rail, so a short false 'good' at a burst onset does not reach it, while NBOR still falls within the step row's time.
 
