@@ -1,4 +1,4 @@
-CELLS := divider filters preamp comparator output por bias
+CELLS := divider filters preamp comparator output por refcheck bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

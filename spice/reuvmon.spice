@@ -6,6 +6,7 @@ xfilters tap4 VREF inp_lp inn_lp ctrlp ctrln gatep gaten VSS filters
 xpreamp VDD VSS tap4 VREF inp_lp inn_lp outp outn ctrlp gatep ctrln gaten vbs vbp preamp
 xcomparator VDD VSS outn outp good vbp vbn comparator
 xoutput VDD VSS good pgood NBOR bor kick vbp output
-xpor VDD VSS pgood vbp vbn por
+xpor VDD VSS pgood_por vbp vbn por
+xrefcheck VDD VSS VREF pgood_por pgood vbp vbn refcheck
 xbias VDD VSS vbp vbn bias
 .ends reuvmon
