@@ -14,6 +14,7 @@ PORTS = {
     "comparator": "VDD VSS INP INN OUT VBP VBN",
     "output": "VDD VSS IN PGOOD NBOR BOR KICK VBP",
     "por": "VDD VSS PGOOD VBP VBN",
+    "refcheck": "VDD VSS VREF POR_GOOD PGOOD VBP VBN",
     "bias": "VDD VSS VBP VBN",
 }
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rhigh", "rppd", "cap_cmim", "cparasitic"}

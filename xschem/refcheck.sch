@@ -35,7 +35,7 @@ N -180 -260 -180 -230 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -200 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -600 -200 -420 -200 {}
 C {lab_pin.sym} -380 -200 0 1 {name=l2 lab=VDD}
-T {8 um2, offset far inside the margin} -560 -160 0 0 0.2 0.2 {}
+T {8 um2, offset far inside the 50 mV margin} -560 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -160 -200 0 1 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -200 0 0 {name=l3 lab=VDD}
 N -140 -200 -80 -200 {}
@@ -80,7 +80,7 @@ C {sg13g2_pr/cap_cmim.sym} 220 -100 0 0 {name=C1 model=cap_cmim w=11e-6 l=11e-6 
 N 100 -160 220 -160 {}
 N 220 -160 220 -130 {}
 N 220 -70 220 260 {}
-T {0.18 pF, about 1 us} 250 -40 0 0 0.2 0.2 {}
+T {0.18 pF, 0.8 to 2.1 us} 250 -40 0 0 0.2 0.2 {}
 T {The pass waits about 1 us, so that the preamplifier and the
 comparator have turned a returning VREF into a bad rail first.
 A fail goes through at once.} 40 -560 0 0 0.2 0.2 {}
@@ -146,7 +146,8 @@ C {lab_pin.sym} 1100 -120 0 1 {name=l16 lab=VREF}
 N 1100 -120 1100 -50 {}
 C {lab_pin.sym} 1100 -20 0 1 {name=l17 lab=VSS}
 N 1100 10 1100 260 {}
-T {third unit, 0.2 to 0.5 uA} 1190 -30 0 0 0.2 0.2 {}
+T {third unit, 0.23 to 0.49 uA} 1190 -30 0 0 0.2 0.2 {}
 T {A floating VREF falls below the check within about
-a microsecond. A reference of at most 1 kOhm output
-resistance drops by under 0.5 mV.} 1000 -440 0 0 0.2 0.2 {}
+a microsecond. The reference that drives VREF must have
+an output resistance of at most 1 kOhm, so that it drops
+by under 0.5 mV.} 1000 -440 0 0 0.2 0.2 {}
