@@ -168,3 +168,13 @@ numbering follows on from the first review.
        extracts.
      - rf bench on the extracted preamp, with the extracted capacitance of the
        six source nodes in the README
+   * - 13
+     - VREF at 0 V, or floating behind 1 GOhm. NBOR reports a good rail with
+       the pin at 1.0 V at every corner. A floating VREF is lifted above 1 V
+       on the supply ramp and leaks down for 0.3 to 0.6 ms through the window
+       between the tap and a check.
+     - serious
+     - The refcheck cell holds PGOOD low while VREF is below 2/13 of VDD
+       (0.455 V at ss_cold), and sinks 0.23 to 0.49 uA from VREF. Its pass
+       waits about 1 us, so a returning VREF reaches the comparator first.
+     - refcheck bench (refcheck row, every corner), reflevel bench

@@ -16,7 +16,8 @@ Conducted RF on the rail reaches the preamplifier almost undivided, because the 
                                        replica P (TAP4, INP_LP) -> CTRLP --[filters: R_G C_G]--> GATEP -> MS1, MS1P
                                        replica N (VREF, INN_LP) -> CTRLN --[filters: R_G C_G]--> GATEN -> MS2, MS1N
  OUTN, OUTP --> comparator --> output: Schmitt trigger, rise delay, NBOR gated by PGOOD, BOR, KICK --> NBOR
- bias (beta multiplier with start-up) --> VBP, VBN         por (level near 2.4 V, hold timer) --> PGOOD
+ bias (beta multiplier with start-up) --> VBP, VBN
+ por (level near 2.4 V, hold timer) --> refcheck: VREF above 2/13 of VDD, delayed pass, sink on VREF --> PGOOD
 ```
 
 The leaves are xschem schematics in `xschem/`, netlisted by the Makefile. The top level `spice/reuvmon.spice` is SPICE that wires them.
@@ -29,6 +30,7 @@ The leaves are xschem schematics in `xschem/`, netlisted by the Makefile. The to
 | comparator | VDD VSS INP INN OUT VBP VBN | PMOS-input stage and NMOS common-source stage, 3 uA each |
 | output | VDD VSS IN PGOOD NBOR BOR KICK VBP | Schmitt trigger, 1 us delay on the good edge, NBOR driver gated by PGOOD, BOR, KICK |
 | por | VDD VSS PGOOD VBP VBN | threshold-chain level detector and MIM hold timer |
+| refcheck | VDD VSS VREF POR_GOOD PGOOD VBP VBN | PMOS comparator of VREF against 2/13 of VDD, delayed pass, gate on the por cell's PGOOD, 0.3 uA sink on VREF |
 | bias | VDD VSS VBP VBN | rppd beta multiplier with start-up, 1 uA unit current |
 | reuvmon | VDD VSS VMON VREF NBOR | the leaves wired, TAP4 on the preamp |
 
@@ -36,20 +38,21 @@ Every schematic is the source and is edited directly in xschem's file format. A 
 
 ## Results
 
-The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/preamp_layout.png`) and pass DRC and LVS in `signoff/preamp.toml`. Every row that uses the preamp simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The figures below are from `signoff sim` runs of the benches at their corners outside CI: the trip rows from commit 69df207 (`doc/mismatch.md`), the rf, loop and cwstep figures on the extracted preamp from commit 8ef3d5c, and the other rows from commit 753635f on the schematic. The output cell's NBOR rise delay and its longer Schmitt feedback devices came after some of these runs, so CI's own run of this commit is the figure of record.
+The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/preamp_layout.png`) and pass DRC and LVS in `signoff/preamp.toml`. Every row that uses the preamp simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The figures below are from `signoff sim` runs of the benches at their corners outside CI: the trip rows from commit 69df207 (`doc/mismatch.md`), the rf, loop and cwstep figures on the extracted preamp from commit 8ef3d5c, and the other rows from commit 753635f on the schematic. The hysteresis, power-up, supply-current, function and refcheck figures were run again on commit 6056c1d, which added the reference check. The output cell's NBOR rise delay and its longer Schmitt feedback devices came after some of these runs, so CI's own run of this commit is the figure of record.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0871 to 1.1125 | 1.0873 to 1.1120 | 1.0871 to 1.1135 | schematic |
-| hysteresis (mV) | 20 to 40 | 31.8 | 32.2 | 29.8 | schematic |
+| hysteresis (mV) | 20 to 40 | 31.8 | 32.2 | 30.8 | extracted preamp |
 | trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.25 | +0.35 | +0.19 | extracted |
 | trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.28 | +1.40 | +0.87 | extracted |
 | tap transfer at 100 MHz (% of DC ratio) | at least 95 | 100.6 | 101.5 | 99.4 | schematic |
 | NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 126 | 175 | 85 | schematic |
-| highest NBOR on the 10 us supply ramp (mV) | at most 400 | 1.9 | 2.3 | 2.0 | schematic |
-| NBOR release after the ramp (us) | at most 20 | 5.7 | 11.3 | 1.2 | schematic |
-| supply current, pin at 1.2 V (uA) | at most 40 | 27.7 | | | schematic |
-| wrong NBOR states in the function sequence | 0 | 0 | 0 | 0 | schematic |
+| highest NBOR on the 10 us supply ramp (mV) | at most 400 | 1.7 | 2.1 | 1.9 | extracted preamp |
+| NBOR release after the ramp (us) | at most 20 | 5.7 | 11.3 | 1.3 | extracted preamp |
+| supply current, pin at 1.2 V (uA) | at most 40 | 29.1 | | | extracted preamp |
+| wrong NBOR states in the function sequence | 0 | 0 | 0 | 0 | extracted preamp |
+| wrong NBOR states with a lost, floating or returning VREF | 0 | 0 | 0 | 0 | extracted preamp |
 | replica loop phase margin, tap side (deg) | at least 45 | 64.9 | 64.7 | 64.8 | extracted |
 | replica loop phase margin, reference side (deg) | at least 45 | 64.6 | 64.3 | 64.5 | extracted |
 | bias settled from the ramp start (us) | at most 15 | 8.6 | 10.7 | 7.9 | schematic |
@@ -58,6 +61,17 @@ The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/pr
 The replica loops cross over at 0.44 to 0.52 MHz with a DC loop gain of 140 to 170 (loop bench, extracted preamp). After 0.5 V peak CW at 100 MHz switches on, the shift is back within 1 mV of its final value in 0.7 to 0.9 us (cwstep bench, extracted). Under 1 V peak CW at 30 MHz the GATE ripple is 60 to 111 mV peak to peak on the schematic, far above the 5 mV that the plan aimed for, and the rf rows are met with it.
 
 Burst response: with the pin at 1.080 V and at 1.140 V, three 100 MHz bursts of 0.5 V peak (2 us on, 2 us off, 50 ns edges) leave NBOR in its correct state at every corner, with no wrong time (burst bench, extracted preamp, run before the Schmitt change). NBOR rises about 1 us after the comparator reports a good rail, so a short false 'good' at a burst onset does not reach it, while NBOR still falls within the step row's time.
+
+Reference check: NBOR is held low while VREF is below 2/13 of VDD, so a lost reference fails safe. VREF must come from a source of at most 1 kOhm output resistance, because the IP sinks a fraction of a microampere from it so that a floating VREF falls below the check. The check passes only after VREF has stayed above it for about a microsecond, so that the preamplifier and comparator have turned a returning VREF into a bad rail first. The refcheck bench counts wrong NBOR states with the pin at 1.2 V and at 1.0 V through a supply ramp with VREF floating, VREF at 0 V, VREF released from 0.600 V (source opened, 1 GOhm to VSS) and VREF returning to 0.600 V. On the top level before the check (the deck run outside signoff with the por cell's PGOOD wired straight to the output cell) it counts 4 at each corner, and on commit 6056c1d it counts none at the three corners and at the crossings ss_cold with 3.6 V and ff_hot with 3.0 V. The figures below are from `signoff sim signoff/reuvmon.toml reflevel` on commit ce8f7d8, whose circuit is that of 6056c1d (extracted preamp, other cells schematic). The bench ramps VREF down with the pin at 1.2 V, returns it to 0.600 V and then releases it.
+
+The sink draws its current through the benches' 1 kOhm, so the falling trip without mismatch moves down by 0.5, 0.4 and 0.9 mV at tt, ss_cold and ff_hot (trip bench with `--samples 0`, commit 6056c1d against 92ccd56), and the hysteresis by under 0.03 mV. The supply current at tt rose from 27.7 to 29.1 uA.
+
+| figure | tt | ss_cold | ff_hot | ss_cold, 3.6 V | ff_hot, 3.0 V |
+|---|---|---|---|---|---|
+| VREF at which PGOOD falls (V) | 0.502 | 0.455 | 0.549 | 0.548 | 0.457 |
+| sink current with VREF at 0.600 V (uA) | 0.32 | 0.23 | 0.49 | 0.23 | 0.49 |
+| pass delay after VREF returns (us) | 1.33 | 1.71 | 0.94 | 2.08 | 0.76 |
+| released VREF to PGOOD low (us) | 0.36 | 0.71 | 0.16 | 0.31 | 0.33 |
 
 Extracted wiring capacitance of the source nodes (`signoff extract signoff/preamp.toml preamp`, sum of the C elements on each net): S1 25.8 fF, S2 26.7 fF, S1P 25.7 fF, S2P 26.2 fF, S1N 26.8 fF, S2N 26.6 fF. Every PMOS of the preamp has its body on VDD and shares one well on the supply, so no well junction sits on these nodes. Their diffusion junctions come from the device model, with the same extracted areas on all six.
 

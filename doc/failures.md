@@ -41,6 +41,11 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **NBOR rise delay from a bias mirror spread from 0.74 to 1.50 us.** The first rise delay charged the 0.18 pF timing capacitor from a quarter-unit PMOS on VBP. The bias current moves further over the corners than VDD moves the threshold of the following inverter, so the delay doubled from ff_hot to ss_cold (output and bias cells alone, schematic). Fix: a long PMOS (w=0.3u l=90u) with its gate on TRIGGER charges the capacitor. Its current rises with VDD, and the delay reads 1.03 us at tt and 1.07 us at ss_cold and ff_hot in the same test.
 - **A longer charging device gave a shorter delay.** With a switch between the long PMOS and the timing node, the channel charge of the long device was dumped onto the node as the switch closed. Going from l=150u to l=190u shortened the delay at ss_cold and ff_hot. Fix: no switch, the long device itself takes TRIGGER on its gate.
 
+## Reference check
+
+- **NBOR good with a lost reference.** With VREF at 0 V, or floating behind 1 GOhm, NBOR reported a good rail with the pin at 1.0 V at every corner, because the preamp saw the tap above VREF. A floating VREF is lifted above 1 V by gate capacitance on the supply ramp and, with nothing to discharge it, takes 0.3 to 0.6 ms to leak down through the window between the tap and a check. Fix: the refcheck cell between por and output holds PGOOD low while VREF is below 2/13 of VDD, and a third-unit NMOS on VBN sinks 0.23 to 0.49 uA from VREF, so a floating VREF falls below the check within 0.2 to 0.7 us. The refcheck bench, run on the top level without the new cell, counts 4 wrong states at each corner (VREF at 0 V with the pin at 1.2 V and at 1.0 V, NBOR still high just after VREF returns with the pin at 1.0 V, and a released VREF with the pin at 1.2 V). With the cell it counts none.
+- **NBOR rose for 0.22 us when VREF returned.** In the first cut of the check, the pass followed VREF within 140 ns. With the pin at 1.0 V and VREF stepping from 0 V back to 0.600 V, the comparator took 360 ns to report the bad rail, and the output cell's rise delay was already charged by the long false 'good', so NBOR rose as soon as PGOOD did (tt, schematic). Fix: a quarter-unit PMOS on VBP charges 0.18 pF before the pass reaches the PGOOD gate, which waits 0.8 to 2.1 us over the corners and crossings, and a failing check clears the capacitor at once.
+
 ## Testbenches
 
 - **The burst bench showed no false 'good' with the pin at 1.080 V.** Before the rise delay, the comparator output stayed low through every burst at tt, ss_cold and ff_hot (burst bench, schematic), so the case that the rise delay is meant for did not appear at that level. With the pin at 1.110 V (`--at low=1.11`) each burst onset raised NBOR. BOR and KICK followed it and flipped the hysteresis, so NBOR then stayed high until the burst ended, 3 errors and about 5.7 us wrong at tt and at ss_cold. That level is kept as the check that a false 'good' is swallowed.
