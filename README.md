@@ -38,7 +38,7 @@ Every schematic is the source and is edited directly in xschem's file format. A 
 
 ## Results
 
-The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/preamp_layout.png`) and pass DRC and LVS in `signoff/preamp.toml`. Every row that uses the preamp simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The figures below are from `signoff sim` runs of the benches at their corners outside CI: the trip rows from commit 69df207 (`doc/mismatch.md`), the rf, loop and cwstep figures on the extracted preamp from commit 8ef3d5c, and the other rows from commit 753635f on the schematic. The hysteresis, power-up, supply-current, function and refcheck figures were run again on commit 6056c1d, which added the reference check. The output cell's NBOR rise delay and its longer Schmitt feedback devices came after some of these runs, so CI's own run of this commit is the figure of record.
+The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/preamp_layout.png`) and pass DRC and LVS in `signoff/preamp.toml`. Every row that uses the preamp simulates its extracted netlist (capacitance only). The other blocks are schematics with estimated wire loads. The figures below are from `signoff sim` runs of the benches at their corners outside CI: the trip rows from commit 69df207 (`doc/mismatch.md`), the rf, loop and cwstep figures on the extracted preamp from commit 8ef3d5c, and the other rows from commit 753635f on the schematic. The hysteresis, step, power-up, supply-current, function and refcheck figures were run again on commit 6056c1d, which added the reference check. The output cell's NBOR rise delay and its longer Schmitt feedback devices came after some of these runs, so CI's own run of this commit is the figure of record.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/pr
 | trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.25 | +0.35 | +0.19 | extracted |
 | trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.28 | +1.40 | +0.87 | extracted |
 | tap transfer at 100 MHz (% of DC ratio) | at least 95 | 100.6 | 101.5 | 99.4 | schematic |
-| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 126 | 175 | 85 | schematic |
+| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 173 | 244 | 116 | extracted preamp |
 | highest NBOR on the 10 us supply ramp (mV) | at most 400 | 1.7 | 2.1 | 1.9 | extracted preamp |
 | NBOR release after the ramp (us) | at most 20 | 5.7 | 11.3 | 1.3 | extracted preamp |
 | supply current, pin at 1.2 V (uA) | at most 40 | 29.1 | | | extracted preamp |
@@ -64,7 +64,7 @@ Burst response: with the pin at 1.080 V and at 1.140 V, three 100 MHz bursts of 
 
 Reference check: NBOR is held low while VREF is below 2/13 of VDD, so a lost reference fails safe. VREF must come from a source of at most 1 kOhm output resistance, because the IP sinks a fraction of a microampere from it so that a floating VREF falls below the check. The check passes only after VREF has stayed above it for about a microsecond, so that the preamplifier and comparator have turned a returning VREF into a bad rail first. The refcheck bench counts wrong NBOR states with the pin at 1.2 V and at 1.0 V through a supply ramp with VREF floating, VREF at 0 V, VREF released from 0.600 V (source opened, 1 GOhm to VSS) and VREF returning to 0.600 V. On the top level before the check (the deck run outside signoff with the por cell's PGOOD wired straight to the output cell) it counts 4 at each corner, and on commit 6056c1d it counts none at the three corners and at the crossings ss_cold with 3.6 V and ff_hot with 3.0 V. The figures below are from `signoff sim signoff/reuvmon.toml reflevel` on commit ce8f7d8, whose circuit is that of 6056c1d (extracted preamp, other cells schematic). The bench ramps VREF down with the pin at 1.2 V, returns it to 0.600 V and then releases it.
 
-The sink draws its current through the benches' 1 kOhm, so the falling trip without mismatch moves down by 0.5, 0.4 and 0.9 mV at tt, ss_cold and ff_hot (trip bench with `--samples 0`, commit 6056c1d against 92ccd56), and the hysteresis by under 0.03 mV. The supply current at tt rose from 27.7 to 29.1 uA.
+The sink draws its current through the benches' 1 kOhm, so the falling trip without mismatch moves down by 0.5, 0.4 and 0.9 mV at tt, ss_cold and ff_hot (trip bench with `--samples 0`, commit 6056c1d against 92ccd56), and the hysteresis by under 0.03 mV. With 30 mismatch samples at tt the falling trip reads 1.0865 to 1.1119 V at 3 sigma. The step delay grew by about 1.3 ns at each corner, and the supply current at tt rose from 27.7 to 29.1 uA.
 
 | figure | tt | ss_cold | ff_hot | ss_cold, 3.6 V | ff_hot, 3.0 V |
 |---|---|---|---|---|---|
