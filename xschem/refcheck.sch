@@ -42,8 +42,8 @@ N -140 -200 -80 -200 {}
 C {ipin.sym} -80 -200 0 1 {name=p4 lab=VREF}
 T {matched to M3} -130 -170 0 0 0.2 0.2 {}
 T {Pair body at VDD, as in the comparator,
-so the pair stays saturated with its
-inputs near 0.5 V at ff_hot.} -420 -560 0 0 0.2 0.2 {}
+so every PMOS of the cell shares one well
+on the supply.} -420 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -360 -20 0 1 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -380 -170 -380 -50 {}
 N -380 10 -380 260 {}
