@@ -9,6 +9,7 @@ rpinlow lowsrc pin_low 10
 
 * REFERENCE
 * Each VREF is fed from {vref} through 1 kOhm while connect is 1, and otherwise has only 1 GOhm to VSS.
+* The vref node of rails.inc is left unused.
 *   0 to 35 us   supply ramp with VREF floating
 *   35 us        VREF returns to 0.600 V
 *   45 us        VREF driven to 0 V

@@ -7,6 +7,7 @@ rpin pinsrc pin 10
 
 * REFERENCE
 * VREF is fed from a share of {vref} through 1 kOhm while connect is 1, and otherwise has only 1 GOhm to VSS.
+* The vref node of rails.inc is left unused.
 * It falls from 0.600 V to 0.350 V between 30 and 50 us, steps back to 0.600 V, and is released at 60 us.
 vlevel level 0 pwl(0 1 30u 1 50u 0.5833 50.01u 1)
 vconnect connect 0 pwl(0 1 60u 1 60.01u 0)
