@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists gds picture sim test signoff unit kit clean
+.PHONY: all netlists gds picture sim test signoff unit kit clean rf-sweep
 
 all: gds netlists sim
 
@@ -47,6 +47,18 @@ sim: netlists
 	signoff sim signoff/reuvmon.toml function --corner tt
 	signoff sim signoff/reuvmon.toml rf --corner tt
 	signoff sim signoff/reuvmon.toml rf_plain --corner tt
+
+# RF SWEEP
+# Outside CI: a 1 GHz run takes about 8 minutes. The band and the level sweeps share one run folder.
+RF_SWEEP := build/rf_sweep
+RF_BAND := signoff sim signoff/reuvmon.toml rf --corner tt,ff_hot --at frf=30e6,100e6,300e6,1e9 -j 2 --out $(RF_SWEEP)/band
+RF_LEVEL := signoff sim signoff/reuvmon.toml rf --corner tt,ff_hot --at vpk=0.5,0.75,1.0 -j 2 --out $(RF_SWEEP)/level
+
+rf-sweep: netlists gds
+	rm -rf $(RF_SWEEP)
+	-$(RF_BAND)
+	-$(RF_LEVEL)
+	python3 -m model.sweep $(RF_SWEEP) "$(RF_BAND); $(RF_LEVEL)" > doc/rf_sweep.md
 
 unit:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
