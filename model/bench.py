@@ -219,6 +219,7 @@ def threshold(log):
 
 # TRIP NOISE
 def noise_deck(header, netlist, pin):
+    """Noise at the comparator output with the pin held where the comparator output sits at half the supply."""
     return "\n".join([
         "* model trip noise",
         ".option sparse",
@@ -226,6 +227,13 @@ def noise_deck(header, netlist, pin):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "op",
+        "let level = v(vdd) / 2",
+        "set level = $&level",
+        f"dc vmon {pin - 0.002:.6f} {pin + 0.002:.6f} 2u",
+        "meas dc noise_pin when v(good)=$level",
+        "set noise_pin = $&noise_pin",
+        "alter vmon dc = $noise_pin",
         "noise v(good) vmon dec 20 10 10g 1",
         "setplot noise1",
         "let gain = onoise_spectrum / inoise_spectrum",
@@ -239,8 +247,9 @@ def noise_deck(header, netlist, pin):
 
 
 def trip_noise(folder, log):
-    if not re.search(r"Using SPARSE", log):
-        raise SimulationError("noise: the noise run did not use the sparse solver")
+    if not re.search(r"Using SPARSE", log) or re.search(r"Using KLU", log):
+        raise SimulationError("noise: the noise run did not use the sparse solver alone")
+    spice.values(log, ["noise_pin"], "noise")
     header, rows = spice.table(folder / "noise.txt")
     frequency = [row[0] for row in rows]
     density = [row[1] for row in rows]
