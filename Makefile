@@ -49,16 +49,19 @@ sim: netlists
 	signoff sim signoff/reuvmon.toml rf_plain --corner tt
 
 # RF SWEEP
-# Outside CI: a 1 GHz run takes about 8 minutes. The band and the level sweeps share one run folder.
+# Outside CI: a 1 GHz run takes about 8 minutes, and the 1 V stretch row of the rf bench adds a 1 V run at
+# each frequency of the band sweep. Both sweeps write under one run folder.
 RF_SWEEP := build/rf_sweep
 RF_BAND := signoff sim signoff/reuvmon.toml rf --corner tt,ff_hot --at frf=30e6,100e6,300e6,1e9 -j 2 --out $(RF_SWEEP)/band
 RF_LEVEL := signoff sim signoff/reuvmon.toml rf --corner tt,ff_hot --at vpk=0.5,0.75,1.0 -j 2 --out $(RF_SWEEP)/level
 
+# the commit is read before the runs start
+rf-sweep: COMMIT := $(shell git describe --always --dirty)
 rf-sweep: netlists gds
 	rm -rf $(RF_SWEEP)
 	-$(RF_BAND)
 	-$(RF_LEVEL)
-	python3 -m model.sweep $(RF_SWEEP) "$(RF_BAND); $(RF_LEVEL)" > doc/rf_sweep.md
+	python3 -m model.sweep $(RF_SWEEP) $(COMMIT) "$(RF_BAND); $(RF_LEVEL)" > doc/rf_sweep.md
 
 unit:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest

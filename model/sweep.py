@@ -1,6 +1,5 @@
 import pathlib
 import re
-import subprocess
 import sys
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -30,18 +29,17 @@ def result(log):
     return None, withheld[-1] if withheld else "no shift printed (run failed or stopped)"
 
 
-def main(runs, command):
+def main(runs, commit, command):
     rows = []
     for log in sorted(pathlib.Path(runs).glob("**/spec/rf/*/run.log")) + sorted(pathlib.Path(runs).glob("**/spec/rf/*/")):
         folder = log if log.is_dir() else log.parent
         if any(row["folder"] == folder for row in rows):
             continue
         shift, note = result(folder / "run.log")
-        rows.append({"folder": folder, "shift": shift, "note": note, **settings(folder)})
+        rows.append({"folder": folder, "shift": shift, "note": note, "sweep": folder.parents[2].name, **settings(folder)})
     if not rows:
         sys.exit(f"no rf runs under {runs}")
-    rows.sort(key=lambda row: (row["corner"], row["vpk"], row["frf"]))
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    rows.sort(key=lambda row: (row["sweep"], row["corner"], row["vpk"], row["frf"]))
 
     print("# RF sweep\n")
     print("Falling trip shift at the pin under CW, from the rf bench on the extracted preamp (transistors). "
@@ -49,12 +47,12 @@ def main(runs, command):
     print("```")
     print(command)
     print("```\n")
-    print("| corner | frequency (MHz) | peak at the pin (V) | shift (mV) | note |")
-    print("|---|---|---|---|---|")
+    print("| sweep | corner | frequency (MHz) | peak at the pin (V) | shift (mV) | note |")
+    print("|---|---|---|---|---|---|")
     for row in rows:
         shift = f"{row['shift']:+.3f}" if row["shift"] is not None else "none"
-        print(f"| {row['corner']} | {row['frf'] / 1e6:g} | {row['vpk']:g} | {shift} | {row['note']} |")
+        print(f"| {row['sweep']} | {row['corner']} | {row['frf'] / 1e6:g} | {row['vpk']:g} | {shift} | {row['note']} |")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:4])
