@@ -43,6 +43,10 @@ The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/pr
 | falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0871 to 1.1125 | 1.0873 to 1.1120 | 1.0871 to 1.1135 | schematic |
 | hysteresis (mV) | 20 to 40 | 31.8 | 32.2 | 29.8 | schematic |
 | trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.25 | +0.35 | +0.19 | extracted |
+| trip shift, worst of 30 MHz to 1 GHz at 0.5 V peak (mV) | -15 to 15 | -0.64 | -0.57 | -0.63 | model |
+| model minus extracted on the 100 MHz shift (mV) | -3 to 3 | -0.02 | | | model and extracted |
+| plain-pair shift at 100 MHz, model over extracted | 0.9 to 1.1 | 0.905 | | | model and extracted |
+| trip shift, 1 V peak CW at 100 MHz, stretch, model (mV) | -10 to 10 | +0.97 | +1.16 | +0.78 | model |
 | trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.28 | +1.40 | +0.87 | extracted |
 | tap transfer at 100 MHz (% of DC ratio) | at least 95 | 100.6 | 101.5 | 99.4 | schematic |
 | NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 126 | 175 | 85 | schematic |
@@ -63,7 +67,9 @@ Extracted wiring capacitance of the source nodes (`signoff extract signoff/pream
 
 For comparison with a plain pair, the rf bench with both degeneration gates tied to VBS and the replica loops opened reads -32.6 mV at tt, -46.2 mV at ss_cold and -21.0 mV at ff_hot (`signoff sim signoff/reuvmon.toml rf_plain`, schematic), against +0.25, +0.35 and +0.19 mV with the loops closed on the extracted preamp. Mismatch runs are in `doc/mismatch.md`, the crossings of the corners in `doc/crossings.md` (run on the first cut, before the loop and layout changes), the design review in `doc/design_review.rst` and the failures met on the way in `doc/failures.md`.
 
-Three planted faults in `tests/faults/` are patches that signoff applies to a copy of the project. `replica_tap_input` feeds the tap-side replica the tap itself, and `kick_to_ground` wires the kick network to VSS; each must fail the function row at tt. `replica_drain_on_main` straps the tap-side replica input's drain to OUTP in the layout script, and LVS in the preamp configuration must refuse it.
+The Python model in `model/` runs as the command bench `model` and takes every parameter from block simulations at the corner (`doc/model.md`). Its rows above are from `signoff sim signoff/reuvmon.toml model --corner tt,ss_cold,ff_hot -j 1` on commit 86b8e95, with the preamp extracted. The same bench runs the rf bench at tt and ff_hot and the plain-pair bench at tt, on the same netlist, for the comparison. It also prints the nominal trip point and hysteresis and the trip noise, which is an estimate from .noise (191, 137 and 312 uV rms at the pin at tt, ss_cold and ff_hot). `make rf-sweep` runs the rf bench on the extracted preamp across the band and the CW level at tt and ff_hot, outside CI, and writes `doc/rf_sweep.md`.
+
+Four planted faults in `tests/faults/` are patches that signoff applies to a copy of the project. `replica_tap_input` feeds the tap-side replica the tap itself, and `kick_to_ground` wires the kick network to VSS; each must fail the function row at tt. `rf_lowpass_short` draws both input low-pass resistors at a hundredth of their length, and the model's band row must fail. It fails at ss_cold only (-17.5 mV against 15 mV), as recorded in `doc/model.md`. `replica_drain_on_main` straps the tap-side replica input's drain to OUTP in the layout script, and LVS in the preamp configuration must refuse it.
 
 There is no synthesised logic in reuvmon. Rows not met yet stand in `signoff/pending` with their reasons, and CI prints that list.
 

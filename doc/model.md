@@ -1,0 +1,94 @@
+# RF and threshold model
+
+The model predicts the trip shift under conducted RF from 30 MHz to 1 GHz, the threshold errors and the trip noise. It is the Python package `model/` (standard library only) and runs as the command bench `model` of `signoff/reuvmon.toml`, once for each corner. Every parameter comes from ngspice runs that this bench makes at the same corner, through the header and netlist that signoff hands it, so the preamp is the extracted one unless `--schematic` is given.
+
+## RF shift
+
+We start from the rf bench's circuit: divider, filters, preamp, comparator as load and bias, with the pin at 1.10 V behind the bias tee and BOR low.
+
+1. An operating point and AC runs at 30, 50, 100, 200, 300 and 500 MHz and 1 GHz give the bias V and the phasor A of every preamp net, per volt at the pin.
+2. Each transistor of the preamp is copied alone into a second deck, with its fingers joined. A DC sweep drives its four terminals through one RF period, v(t) = V + Re(A e^(jwt)), in 64 steps. The mean current through the channel minus the current at V is the device's rectified current. This is the quasi-static average of its DC curve over the swing at its gate, source and drain.
+3. The rectified currents go back into the closed-loop circuit as DC current sources across their devices, and a DC solution gives the mean preamp output. The shift is minus the change of that output over the pin gain, with the rf bench's sign (positive moves the falling trip up).
+
+The replica loop acts in step 3. The replica's rectified current moves CTRL and GATE as far as the loop's finite DC gain allows, and the main degeneration follows GATE. The rest appears without terms of its own: the main-to-replica difference through unequal swings at S1 and S1P, the low-pass leakage through the swing left at INP_LP and INN_LP, and the GATE ripple mixing through the swing at GATEP and GATEN on the degeneration devices. Each run folder holds `terms.txt` with every device's rectified current and its share of the shift from the small-signal DC transfer. At 100 MHz and tt the main degeneration MS1 (+307 nA) and its replica MS1P (+309 nA) give -42.0 and +41.9 mV, and M1 and M1P give +21.5 and -21.2 mV, so the figure is the small difference of matched pairs.
+
+The loop's range comes from a DC sweep of a current into each CTRL node. `gate_margin_mv` is the smallest distance, over all cases, from the solved GATE to the span over which GATE's response to that current stays within a factor of two of its response at rest. A negative margin means that the loop has left its linear range.
+
+The same three steps on the rf_plain circuit (loops opened, both degeneration gates on VBS) give `plain_mv`.
+
+## Threshold and trip noise
+
+DC sweeps of the pin in the normal state (BOR low) and the reset state (BOR high) give the divider ratio, the pin voltage at which the preamp balances and the one at which the comparator output crosses half the supply. Each trip point is (VREF + preamp offset + comparator offset) / ratio, with both offsets referred to the tap. These are nominal figures, without mismatch.
+
+Trip noise is an estimate from .noise. The pin is driven directly and held where the comparator output sits at half the supply. The output noise of the comparator, integrated from 10 Hz to 10 GHz, is divided by the DC gain from the pin, which gives the noise at the pin over the bandwidth of the preamp and comparator. The noise run uses the sparse solver, because KLU breaks .noise. The bench fails when the divider's rhigh or the low-pass rppd contributes no noise.
+
+## Printed figures
+
+| figure | meaning |
+|---|---|
+| shift_worst_mv | largest shift over the seven frequencies at 0.5 V peak, with its sign |
+| worst_frequency_mhz | where that shift occurs |
+| shift_100m_mv | model at 100 MHz, 0.5 V peak |
+| shift_1v_mv | model at 100 MHz, 1 V peak |
+| gate_margin_mv | loop range left, as above |
+| plain_mv | model of the plain pair at 100 MHz, 0.5 V peak |
+| rf_transistor_mv | benches/rf.sp in the same bench (tt and ff_hot) |
+| agreement_mv | shift_100m_mv minus rf_transistor_mv |
+| plain_transistor_mv | benches/rf_plain.sp in the same bench (tt) |
+| plain_ratio | plain_mv over plain_transistor_mv (tt) |
+| trip_falling_v, hysteresis_mv | threshold at the pin |
+| trip_noise_uv | trip noise at the pin, rms, an estimate from .noise |
+
+The locked rows judge shift_worst_mv, shift_1v_mv (stretch) and agreement_mv at tt. The project's row model_plain_pair holds plain_ratio within 0.9 to 1.1 at tt.
+
+## Results
+
+The figures below are from `signoff sim signoff/reuvmon.toml model --corner tt,ss_cold,ff_hot -j 1` on commit 86b8e95, with its run folder outside the project. The model's parameters and the transistor figures in the same bench are from the extracted preamp, with the other blocks as schematics. The rows that hold only at tt were not printed at ss_cold, because `--corner` puts its corners in place of each row's.
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| worst shift, 30 MHz to 1 GHz at 0.5 V peak (mV) | -0.637 at 30 MHz | -0.572 at 30 MHz | -0.633 at 30 MHz | model |
+| shift at 100 MHz, 0.5 V peak (mV) | +0.233 | +0.276 | +0.186 | model |
+| shift at 100 MHz, 0.5 V peak (mV) | +0.249 | | +0.189 | extracted, rf bench |
+| model minus transistors (mV) | -0.016 | | -0.003 | |
+| shift at 100 MHz, 1 V peak (mV) | +0.971 | +1.156 | +0.782 | model |
+| plain pair at 100 MHz, 0.5 V peak (mV) | -21.68 | -28.88 | -14.82 | model |
+| plain pair at 100 MHz, 0.5 V peak (mV) | -23.95 | | | extracted, rf_plain bench |
+| plain pair, model over transistors | 0.905 | | | |
+| GATE margin (mV) | 153 | 104 | 224 | model |
+| falling trip (V) | 1.1002 | 1.1002 | 1.1007 | model, nominal |
+| hysteresis (mV) | 29.0 | 29.0 | 28.1 | model, nominal |
+| trip noise at the pin, rms (uV), estimate from .noise | 191 | 137 | 312 | model |
+| bench time (s) | 134 | 23 | 114 | |
+
+Across the band the model follows the transistors of `doc/rf_sweep.md` within 0.09 mV at 0.5 V peak. Those runs (rf bench, extracted preamp) were made on commit 9fcdb03 with an uncommitted change to the model's noise deck, which the rf bench does not use.
+
+| frequency (MHz) | model tt | transistors tt | model ff_hot | transistors ff_hot |
+|---|---|---|---|---|
+| 30 | -0.637 | -0.629 | -0.633 | -0.632 |
+| 100 | +0.233 | +0.249 | +0.186 | +0.189 |
+| 300 | +0.016 | +0.068 | +0.027 | +0.036 |
+| 1000 | -0.069 | +0.019 | -0.031 | +0.004 |
+
+At 1 V peak and 100 MHz the model reads +0.97 mV at tt and +0.78 mV at ff_hot against +1.28 and +0.87 mV on the transistors.
+
+## Limits
+
+- The swings are linear. Harmonics at the source nodes are missing, which is the likeliest reason why the plain-pair model reads about 10 % below the transistors at tt, close to the edge of its row.
+- Only the preamp's transistors rectify in the model. The divider's and the filters' resistors and the comparator do not. The closed-loop agreement within a few tenths of a millivolt at tt and ff_hot suggests that these are small at 0.5 V peak.
+- There is no mismatch. The rf mismatch runs in `doc/mismatch.md` are transistor runs.
+
+## Planted fault
+
+`tests/faults/rf_lowpass_short.patch` draws both R_LP resistors at a hundredth of their length, so the low-pass corner moves up about a hundredfold from near 1.6 MHz and the replicas see the RF on both inputs. The [[fault]] entry expects the row rf_band_model to fail.
+
+The patch was applied to a copy of commit 86b8e95 with the filters netlist rebuilt, and `signoff sim signoff/reuvmon.toml model --corner tt,ss_cold,ff_hot -j 1` was run there. The unpatched figures are those of the results above.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst shift, 0.5 V peak (mV), model, at 30 MHz | -13.09 | -17.50 | -9.07 |
+| shift at 100 MHz, 0.5 V peak (mV), model | -7.06 | -7.56 | -5.80 |
+| shift at 100 MHz, 0.5 V peak (mV), extracted, rf bench | -7.57 | | -6.01 |
+| shift at 100 MHz, 1 V peak (mV), model | -28.51 | -30.78 | -23.12 |
+
+The band row fails at ss_cold only, by 2.5 mV, and holds at tt and ff_hot. Because a [[fault]] reruns its row at every corner of that row, the fault is caught, but with little margin. With the patch the transistors read -7.6 mV at 100 MHz and tt, and the model agrees with them within 0.6 mV.
