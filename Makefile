@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists gds picture sim test signoff unit kit clean rf-sweep
+.PHONY: all netlists gds picture sim test signoff unit kit clean rf-sweep crossings
 
 all: gds netlists sim
 
@@ -62,6 +62,21 @@ rf-sweep: netlists gds
 	-$(RF_BAND)
 	-$(RF_LEVEL)
 	python3 -m model.sweep $(RF_SWEEP) $(COMMIT) "$(RF_BAND); $(RF_LEVEL)" > doc/rf_sweep.md
+
+# CROSSINGS
+# Outside CI: every bench once at the four crossing corners of runs/crossings.toml, one nominal sample each.
+CROSSINGS := build/crossings
+CROSS_CORNERS := ss_cold_bcs,ss_cold_3v6,ff_hot_3v0,ff_hot_3v0_wcs
+CROSS_BENCHES := trip rf tap step powerup loop startup idd function refcheck burst
+CROSS_SIM = signoff sim runs/crossings.toml $(b) --corner $(CROSS_CORNERS) -j 4 $(if $(filter trip,$(b)),--samples 0) --out $(CROSSINGS)/$(b)
+
+crossings: COMMIT := $(shell git describe --always --dirty)
+crossings: netlists gds
+	rm -rf $(CROSSINGS)
+	@mkdir -p $(CROSSINGS)
+	$(foreach b,$(CROSS_BENCHES),$(CROSS_SIM) > $(CROSSINGS)/$(b).log 2>&1 || true;)
+	python3 doc/crossings.py $(CROSSINGS) $(COMMIT) "$(foreach b,$(CROSS_BENCHES),$(CROSS_SIM);)" > doc/crossings.md.new
+	mv doc/crossings.md.new doc/crossings.md
 
 unit:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest

@@ -14,6 +14,7 @@ BAND = [30e6, 50e6, 100e6, 200e6, 300e6, 500e6, 1e9]
 RF = 100e6
 PEAK = 0.5
 STRETCH_PEAK = 1.0
+LEVELS = [0.5, 0.75, 1.0]
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
@@ -72,9 +73,11 @@ def read_block(setup, log, folder):
 
 # RECTIFICATION
 def cases(setup):
+    """The band at 0.5 V peak, and for the closed loops the CW level at 100 MHz as well."""
+    band = [(frequency, PEAK) for frequency in BAND]
     if setup["plain"]:
-        return [(RF, PEAK)]
-    return [(frequency, PEAK) for frequency in BAND] + [(RF, STRETCH_PEAK)]
+        return band
+    return band + [(RF, peak) for peak in LEVELS if peak != PEAK]
 
 
 def copies(setup):
@@ -278,7 +281,7 @@ def main():
     transistors = {}
     if corner in ("tt", "ff_hot"):
         transistors["rf"] = decks.rf_transient(header, netlist, "rf.sp", ROOT)
-    if corner == "tt":
+    if corner in ("tt", "ff_hot"):
         transistors["rf_plain"] = decks.rf_transient(header, netlist, "rf_plain.sp", ROOT)
     logs = spice.run({"closed": closed["deck"], "plain": plain["deck"], "threshold": threshold_deck(header, netlist),
                       "range": loop_range_deck(header, netlist)}, folder)
@@ -311,8 +314,10 @@ def main():
     band = {frequency: shift[(frequency, PEAK)] for frequency in BAND}
     worst_frequency, worst_shift = worst(band)
     print("model of reuvmon at", corner, "(parameters from block simulations at this corner)")
-    for frequency in BAND:
-        print(f"  shift at {frequency / 1e6:g} MHz, {PEAK} V peak: {band[frequency]:+.3f} mV")
+    for frequency, peak in cases(closed):
+        print(f"  shift at {frequency / 1e6:g} MHz, {peak:g} V peak: {shift[(frequency, peak)]:+.3f} mV")
+    for frequency, peak in cases(plain):
+        print(f"  plain pair at {frequency / 1e6:g} MHz, {peak:g} V peak: {plain_shift[(frequency, peak)]:+.3f} mV")
     margin = min(min(level - limits[gate][0], limits[gate][1] - level)
                  for levels in gates.values() for gate, level in levels.items())
     for gate, (low, high) in limits.items():

@@ -43,14 +43,11 @@ def start(deck, name, folder):
     return process, log, folder / f"{name}.log"
 
 
-def finish(job, timeout=1800):
+def finish(job):
+    """Waits for the run. Its limits are ngspice's own step and iteration counts, not a wall-clock time."""
     process, log, path = job
     try:
-        code = process.wait(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.wait()
-        raise SimulationError(f"{path.name}: no result within {timeout} s")
+        code = process.wait()
     finally:
         log.close()
     text = path.read_text(errors="replace")
@@ -62,14 +59,14 @@ def finish(job, timeout=1800):
     return text
 
 
-def run(decks, folder, timeout=1800):
+def run(decks, folder):
     """Runs {name: deck} two at a time and returns {name: log text}."""
     names = list(decks)
     logs = {}
     for first in range(0, len(names), 2):
         jobs = {name: start(decks[name], name, folder) for name in names[first:first + 2]}
         for name, job in jobs.items():
-            logs[name] = finish(job, timeout)
+            logs[name] = finish(job)
     return logs
 
 

@@ -116,7 +116,7 @@ def test_failed_ngspice_run_raises(tmp_path):
         pytest.fail("ngspice is not on the PATH")
     deck = "* broken\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError):
-        spice.run({"broken": deck}, tmp_path, timeout=60)
+        spice.run({"broken": deck}, tmp_path)
 
 
 def test_bench_outside_signoff_raises(monkeypatch):
