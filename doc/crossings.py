@@ -1,5 +1,3 @@
-"""Writes doc/crossings.md from the runs of `make crossings` (signoff sim at the four crossing corners)."""
-
 import math
 import pathlib
 import re

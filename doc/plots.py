@@ -1,7 +1,6 @@
-"""Draws the datasheet's plots in doc/ from the folders that signoff sim leaves (make plots)."""
-
 import argparse
 import csv
+import math
 import re
 import shutil
 import subprocess
@@ -9,30 +8,30 @@ import sys
 import tempfile
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-
 GENERATOR = "doc/plots.py"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class MissingData(RuntimeError):
     pass
 
 
+def number(word, source):
+    if not re.fullmatch(NUMBER, word.strip()) or not math.isfinite(float(word)):
+        raise MissingData(f"{source}: '{word}' is not a number")
+    return float(word)
+
+
 # READING
-
-
 def read_values(folder):
     path = Path(folder) / "spec" / "values.csv"
     if not path.is_file():
         raise MissingData(f"no {path}")
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
-    if not rows or "row" not in rows[0] or "value" not in rows[0]:
-        raise MissingData(f"{path} has no row and value columns")
+    if not rows or "row" not in rows[0] or "value" not in rows[0] or "where" not in rows[0]:
+        raise MissingData(f"{path} has no row, where and value columns")
     return rows
 
 
@@ -42,12 +41,65 @@ def where_parts(where):
     return corner.rstrip(","), params
 
 
-def figure_lines(log_path):
-    text = Path(log_path).read_text(errors="replace")
-    figures = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+\d.eE]+)\s*$", text, re.M):
-        figures[name] = float(value)
-    return figures
+def trip_against_temperature(folder):
+    """{corner: {temperature: (falling V, rising V)}} from a trip run with temp in its at-values."""
+    falling, hysteresis = {}, {}
+    for row in read_values(folder):
+        corner, params = where_parts(row["where"])
+        if "temp" not in params:
+            continue
+        key = (corner, number(params["temp"], "values.csv"))
+        if row["row"] == "trip_falling":
+            falling[key] = number(row["value"], "values.csv")
+        elif row["row"] == "hysteresis":
+            hysteresis[key] = number(row["value"], "values.csv")
+    curves = {}
+    for corner in CORNERS:
+        temps = sorted(temp for name, temp in falling if name == corner)
+        if not temps:
+            raise MissingData(f"no {corner} falling trip against temperature in {folder}")
+        if any((corner, temp) not in hysteresis for temp in temps):
+            raise MissingData(f"a {corner} falling trip has no hysteresis beside it in {folder}")
+        curves[corner] = {temp: (falling[(corner, temp)], falling[(corner, temp)] + hysteresis[(corner, temp)] / 1000)
+                          for temp in temps}
+    return curves
+
+
+def model_curves(log):
+    """Model shifts from the model bench's log: {("closed" or "plain", MHz, V peak): mV} and its named figures."""
+    log = Path(log)
+    if not log.is_file():
+        raise MissingData(f"no {log}")
+    text = log.read_text(errors="replace")
+    curves = {}
+    pattern = rf"(?m)^\s+(shift|plain pair) at ({NUMBER}) MHz, ({NUMBER}) V peak: (\S+) mV\s*$"
+    for kind, frequency, peak, value in re.findall(pattern, text):
+        key = ("closed" if kind == "shift" else "plain", float(frequency), float(peak))
+        curves[key] = number(value, str(log))
+    if not curves:
+        raise MissingData(f"{log}: no model shift lines")
+    figures = {name: number(value, str(log))
+               for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
+    return curves, figures
+
+
+def sweep_points(path):
+    """Transistor shifts from the rf sweep record: {(sweep, corner, MHz, V peak): mV}; a 'none' cell is left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise MissingData(f"no {path}")
+    points = {}
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 6 or cells[0] not in ("band", "level"):
+            continue
+        sweep, corner, frequency, peak, shift, _ = cells
+        if shift == "none":
+            continue
+        points[(sweep, corner, number(frequency, str(path)), number(peak, str(path)))] = number(shift, str(path))
+    if not points:
+        raise MissingData(f"{path}: no sweep rows")
+    return points
 
 
 def waveform(run_folder, nodes):
@@ -67,72 +119,108 @@ def waveform(run_folder, nodes):
         text = (work / "run.sp").read_text()
         vectors = " ".join(f"v({node})" for node in nodes)
         control = f".control\nrun\nwrdata wave.txt {vectors}\n.endc\n"
-        text = re.sub(r"^\.end\s*$", control + ".end", text, flags=re.M)
+        text = re.sub(r"(?m)^\.end\s*$", control + ".end", text)
         (work / "run.sp").write_text(text)
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
         table = work / "wave.txt"
         if result.returncode != 0 or not table.is_file():
             raise MissingData(f"ngspice failed on {deck}: {result.stderr[-400:]}")
-        time, traces = [], {node: [] for node in nodes}
-        for line in table.read_text().splitlines():
-            fields = line.split()
-            if len(fields) != 2 * len(nodes):
-                raise MissingData(f"garbled line in the waveform of {deck}: {line}")
-            time.append(float(fields[0]))
-            for index, node in enumerate(nodes):
-                traces[node].append(float(fields[2 * index + 1]))
+        return read_waveform(table, nodes)
+
+
+def read_waveform(table, nodes):
+    time, traces = [], {node: [] for node in nodes}
+    for line in Path(table).read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 2 * len(nodes):
+            raise MissingData(f"garbled line in {table}: {line}")
+        time.append(number(fields[0], str(table)))
+        for index, node in enumerate(nodes):
+            traces[node].append(number(fields[2 * index + 1], str(table)))
     if not time:
-        raise MissingData(f"empty waveform from {deck}")
+        raise MissingData(f"empty waveform in {table}")
     return time, traces
 
 
 # PLOTS
+def pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
 
 
-def save(figure, path):
+def save(plt, figure, path):
     figure.tight_layout()
-    figure.savefig(path, dpi=110, metadata={"Software": GENERATOR, "Description": f"generated by {GENERATOR}"})
+    figure.savefig(path, dpi=100, metadata={"Software": GENERATOR, "Description": f"generated by {GENERATOR}"})
     plt.close(figure)
     print(f"wrote {path}")
 
 
-def plot_trip_temperature(folder, path):
-    rows = read_values(folder)
-    falling, hysteresis = {}, {}
-    for row in rows:
-        corner, params = where_parts(row["where"])
-        if "temp" not in params:
-            continue
-        key = (corner, float(params["temp"]))
-        if row["row"] == "trip_falling":
-            falling[key] = float(row["value"])
-        elif row["row"] == "hysteresis":
-            hysteresis[key] = float(row["value"])
-    if not falling:
-        raise MissingData(f"no falling trip against temperature in {folder}")
+def plot_rf_frequency(models, points, path):
+    plt = pyplot()
+    figure, (closed, plain) = plt.subplots(1, 2, figsize=(8, 3.4))
+    for corner, colour in zip(["tt", "ff_hot"], ["C0", "C3"]):
+        curves, figures = models[corner]
+        for axes, kind in ((closed, "closed"), (plain, "plain")):
+            line = sorted((mhz, mv) for (name, mhz, peak), mv in curves.items() if name == kind and peak == 0.5)
+            axes.plot([mhz for mhz, _ in line], [mv for _, mv in line], "-", color=colour, label=f"model, {corner}")
+        dots = sorted((mhz, mv) for (sweep, name, mhz, peak), mv in points.items()
+                      if sweep == "band" and name == corner and peak == 0.5)
+        closed.plot([mhz for mhz, _ in dots], [mv for _, mv in dots], "o", color=colour, label=f"extracted, {corner}")
+        if "plain_transistor_mv" in figures:
+            plain.plot([100], [figures["plain_transistor_mv"]], "o", color=colour, label=f"extracted, {corner}")
+    closed.set_title("replica loops closed", fontsize=9)
+    plain.set_title("plain pair (loops opened, gates on VBS)", fontsize=9)
+    for axes in (closed, plain):
+        axes.set_xscale("log")
+        axes.set_xlabel("CW frequency (MHz)")
+        axes.set_ylabel("trip shift at 0.5 V peak (mV)")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
+    save(plt, figure, path)
+
+
+def plot_rf_level(models, points, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    for corner, colour in zip(["tt", "ff_hot"], ["C0", "C3"]):
+        curves, _ = models[corner]
+        line = sorted((peak, mv) for (name, mhz, peak), mv in curves.items() if name == "closed" and mhz == 100)
+        axes.plot([peak for peak, _ in line], [mv for _, mv in line], "-", color=colour, label=f"model, {corner}")
+        dots = sorted((peak, mv) for (sweep, name, mhz, peak), mv in points.items()
+                      if sweep == "level" and name == corner and mhz == 100)
+        axes.plot([peak for peak, _ in dots], [mv for _, mv in dots], "o", color=colour, label=f"extracted, {corner}")
+    axes.set_xlabel("CW peak at the pin, 100 MHz (V)")
+    axes.set_ylabel("trip shift (mV)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(plt, figure, path)
+
+
+def plot_trip_temperature(curves, path):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
     for corner, colour in zip(CORNERS, ["C0", "C1", "C3"]):
-        temps = sorted(temp for (name, temp) in falling if name == corner)
-        if not temps:
-            raise MissingData(f"no {corner} trip in {folder}")
-        fall = [falling[(corner, temp)] for temp in temps]
-        rise = [falling[(corner, temp)] + hysteresis[(corner, temp)] / 1000 for temp in temps]
-        axes.plot(temps, fall, "o-", color=colour, label=f"{corner} falling")
-        axes.plot(temps, rise, "s--", color=colour, label=f"{corner} rising")
-    axes.axhspan(1.07, 1.13, color="0.9", zorder=0)
+        temps = sorted(curves[corner])
+        axes.plot(temps, [curves[corner][temp][0] for temp in temps], "o-", color=colour, label=f"{corner} falling")
+        axes.plot(temps, [curves[corner][temp][1] for temp in temps], "s--", color=colour, label=f"{corner} rising")
+    axes.axhspan(1.07, 1.13, color="0.92", zorder=0)
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("trip at the pin (V)")
+    axes.set_ylabel("trip at the pin, nominal (V)")
     axes.legend(fontsize=7, ncol=3)
     axes.grid(alpha=0.3)
-    save(figure, path)
+    save(plt, figure, path)
 
 
 def plot_sequence(run_folder, path, title, window=None):
     time, traces = waveform(run_folder, ["vdd", "vmon", "nbor"])
-    scale = 1e6
-    figure, axes = plt.subplots(figsize=(5.5, 3.6))
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
     for node, label in [("vdd", "VDD"), ("nbor", "NBOR"), ("vmon", "VMON")]:
-        axes.plot([t * scale for t in time], traces[node], label=label)
+        axes.plot([t * 1e6 for t in time], traces[node], label=label)
     if window:
         axes.set_xlim(*window)
     axes.set_xlabel("time (us)")
@@ -140,21 +228,28 @@ def plot_sequence(run_folder, path, title, window=None):
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    save(figure, path)
+    save(plt, figure, path)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("--trip", help="signoff sim folder of the trip bench against temperature")
+    parser.add_argument("--model", nargs=2, metavar=("TT_LOG", "FF_HOT_LOG"), help="model bench logs at tt and ff_hot")
+    parser.add_argument("--sweep", default="doc/rf_sweep.md", help="rf sweep record")
     parser.add_argument("--step", help="run folder of the step bench at one corner")
     parser.add_argument("--powerup", help="run folder of the powerup bench at one corner")
     parser.add_argument("--doc", default="doc")
     args = parser.parse_args(argv)
     doc = Path(args.doc)
     if args.trip:
-        plot_trip_temperature(args.trip, doc / "trip_temperature.png")
+        plot_trip_temperature(trip_against_temperature(args.trip), doc / "trip_temperature.png")
+    if args.model:
+        models = {"tt": model_curves(args.model[0]), "ff_hot": model_curves(args.model[1])}
+        points = sweep_points(args.sweep)
+        plot_rf_frequency(models, points, doc / "rf_frequency.png")
+        plot_rf_level(models, points, doc / "rf_level.png")
     if args.step:
-        plot_sequence(args.step, doc / "step.png", "pin step from 1.2 V to 1.0 V at 40 us", window=(38, 42))
+        plot_sequence(args.step, doc / "step.png", "pin step from 1.2 V to 1.0 V", window=(38, 42))
     if args.powerup:
         plot_sequence(args.powerup, doc / "powerup.png", "10 us supply ramp, pin at 1.2 V")
     return 0

@@ -1,5 +1,3 @@
-"""Short tests of the crossings table generator (doc/crossings.py)."""
-
 import importlib.util
 import pathlib
 

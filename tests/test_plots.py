@@ -1,0 +1,74 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "plots"
+spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
+plots = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plots)
+
+
+# TRIP AGAINST TEMPERATURE
+def test_rising_trip_is_falling_plus_hysteresis_in_volts():
+    curves = plots.trip_against_temperature(CASES / "trip")
+    assert curves["tt"][-40] == pytest.approx((1.0995, 1.1305))
+    assert curves["ss_cold"][125] == pytest.approx((1.1010, 1.1290))
+
+
+def test_rows_without_temperature_are_left_out():
+    curves = plots.trip_against_temperature(CASES / "trip")
+    assert sorted(curves["tt"]) == [-40, 125]
+
+
+def test_corner_without_trip_raises():
+    with pytest.raises(plots.MissingData):
+        plots.trip_against_temperature(CASES / "nohyst")
+
+
+def test_missing_values_file_raises(tmp_path):
+    with pytest.raises(plots.MissingData):
+        plots.trip_against_temperature(tmp_path)
+
+
+# MODEL LOG
+def test_model_lines_keep_their_sign_and_kind():
+    curves, figures = plots.model_curves(CASES / "model.log")
+    assert curves[("closed", 30.0, 0.5)] == -0.637
+    assert curves[("closed", 100.0, 0.75)] == 0.540
+    assert curves[("plain", 100.0, 0.5)] == -21.680
+    assert figures["plain_transistor_mv"] == -23.95
+
+
+def test_non_finite_model_line_raises():
+    with pytest.raises(plots.MissingData):
+        plots.model_curves(CASES / "model_nan.log")
+
+
+def test_log_without_model_lines_raises():
+    with pytest.raises(plots.MissingData):
+        plots.model_curves(CASES / "sweep.md")
+
+
+# RF SWEEP RECORD
+def test_sweep_rows_read_and_withheld_rows_dropped():
+    points = plots.sweep_points(CASES / "sweep.md")
+    assert points == {("band", "tt", 30.0, 0.5): -0.629, ("level", "ff_hot", 100.0, 1.0): 0.874}
+
+
+def test_record_without_rows_raises():
+    with pytest.raises(plots.MissingData):
+        plots.sweep_points(CASES / "model.log")
+
+
+# WAVEFORM
+def test_garbled_waveform_raises():
+    with pytest.raises(plots.MissingData):
+        plots.read_waveform(CASES / "garbled_wave.txt", ["vdd", "nbor"])
+
+
+def test_empty_waveform_raises(tmp_path):
+    (tmp_path / "wave.txt").write_text("")
+    with pytest.raises(plots.MissingData):
+        plots.read_waveform(tmp_path / "wave.txt", ["vdd"])
