@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists gds picture sim test signoff unit kit clean rf-sweep crossings
+.PHONY: all netlists gds picture sim test signoff unit kit clean rf-sweep crossings datasheet
 
 all: gds netlists sim
 
@@ -77,6 +77,23 @@ crossings: netlists gds
 	$(foreach b,$(CROSS_BENCHES),$(CROSS_SIM) > $(CROSSINGS)/$(b).log 2>&1 || true;)
 	python3 doc/crossings.py $(CROSSINGS) $(COMMIT) "$(foreach b,$(CROSS_BENCHES),$(CROSS_SIM);)" > doc/crossings.md.new
 	mv doc/crossings.md.new doc/crossings.md
+
+# DATASHEET
+# Outside CI: the slow supply ramp, the trip against temperature, the step and power-up waveforms and the
+# model's curves at tt and ff_hot, then the plots (doc/plots.py needs matplotlib).
+DATASHEET := build/datasheet
+
+datasheet: netlists gds
+	rm -rf $(DATASHEET)
+	signoff sim runs/datasheet.toml slowramp --corner tt,ss_cold,ff_hot -j 2 --out $(DATASHEET)/slowramp
+	signoff sim signoff/reuvmon.toml trip --corner tt,ss_cold,ff_hot --at temp=-40,27,125 --samples 0 -j 2 --out $(DATASHEET)/trip
+	signoff sim signoff/reuvmon.toml step --corner tt -j 1 --out $(DATASHEET)/step
+	signoff sim signoff/reuvmon.toml powerup --corner tt -j 1 --out $(DATASHEET)/powerup
+	signoff sim signoff/reuvmon.toml model --corner tt,ff_hot -j 2 --out $(DATASHEET)/model
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 doc/plots.py --trip $(DATASHEET)/trip \
+		--model $(DATASHEET)/model/spec/model/tt/command.log $(DATASHEET)/model/spec/model/ff_hot/command.log \
+		--step $(DATASHEET)/step/spec/step/tt --powerup $(DATASHEET)/powerup/spec/powerup/tt
 
 unit:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest

@@ -180,3 +180,18 @@ numbering follows on from the first review.
        (0.455 V at ss_cold), and sinks 0.23 to 0.49 uA from VREF. Its pass
        waits about 1 us, so a returning VREF reaches the comparator first.
      - refcheck bench (refcheck row, every corner), reflevel bench
+   * - 14
+     - The model fault first planned, C_LP a decade small, moves the 30 MHz
+       shift by about 1.2 mV at tt and stays inside 15 mV, so the band row
+       would not catch it. The agreement row at tt compares two figures near
+       +0.25 mV, so a model that predicts zero passes it.
+     - serious
+     - The planted model fault draws both R_LP at a hundredth of their
+       length, so the reference-side replica inputs see the RF. On the final
+       loops it reads -13.1, -17.5 and -9.1 mV worst-case (model, tt,
+       ss_cold, ff_hot), so the band row fails at ss_cold only, by 2.5 mV,
+       far less than the -47 mV that the review simulated on the circuit of
+       the plan, before the loops were retuned. A project row holds the model's plain-pair
+       shift at 100 MHz to the rf_plain transistors within 10 % at tt, which
+       a model that predicts zero fails.
+     - rf_lowpass_short fault on the band row, model_plain_pair row

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import re
 import shutil
@@ -24,44 +23,27 @@ def number(word, source):
 
 
 # READING
-def read_values(folder):
-    path = Path(folder) / "spec" / "values.csv"
-    if not path.is_file():
-        raise MissingData(f"no {path}")
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows or "row" not in rows[0] or "value" not in rows[0] or "where" not in rows[0]:
-        raise MissingData(f"{path} has no row, where and value columns")
-    return rows
-
-
-def where_parts(where):
-    corner, _, rest = where.partition(" ")
-    params = dict(re.findall(r"(\w+)=([-\w.]+)", rest))
-    return corner.rstrip(","), params
+def run_figure(log, name):
+    """The last 'name = number' in a run log; a missing log or name, or a non-finite value, raises."""
+    log = Path(log)
+    if not log.is_file():
+        raise MissingData(f"no {log}")
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log.read_text(errors="replace"))
+    if not found:
+        raise MissingData(f"{log}: no value for {name}")
+    return number(found[-1], str(log))
 
 
 def trip_against_temperature(folder):
-    """{corner: {temperature: (falling V, rising V)}} from a trip run with temp in its at-values."""
-    falling, hysteresis = {}, {}
-    for row in read_values(folder):
-        corner, params = where_parts(row["where"])
-        if "temp" not in params:
-            continue
-        key = (corner, number(params["temp"], "values.csv"))
-        if row["row"] == "trip_falling":
-            falling[key] = number(row["value"], "values.csv")
-        elif row["row"] == "hysteresis":
-            hysteresis[key] = number(row["value"], "values.csv")
+    """{corner: {temperature: (falling V, rising V)}} from the run folders of a trip run with temp in its at-values."""
     curves = {}
+    for log in sorted((Path(folder) / "spec" / "trip").glob("*_temp_*/run.log")):
+        corner, _, temp = log.parent.name.partition("_temp_")
+        curves.setdefault(corner, {})[number(temp, str(log))] = (run_figure(log, "falling_v"),
+                                                                 run_figure(log, "rising_v"))
     for corner in CORNERS:
-        temps = sorted(temp for name, temp in falling if name == corner)
-        if not temps:
-            raise MissingData(f"no {corner} falling trip against temperature in {folder}")
-        if any((corner, temp) not in hysteresis for temp in temps):
-            raise MissingData(f"a {corner} falling trip has no hysteresis beside it in {folder}")
-        curves[corner] = {temp: (falling[(corner, temp)], falling[(corner, temp)] + hysteresis[(corner, temp)] / 1000)
-                          for temp in temps}
+        if corner not in curves:
+            raise MissingData(f"no {corner} trip against temperature in {folder}")
     return curves
 
 

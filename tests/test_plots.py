@@ -11,23 +11,24 @@ spec.loader.exec_module(plots)
 
 
 # TRIP AGAINST TEMPERATURE
-def test_rising_trip_is_falling_plus_hysteresis_in_volts():
+def test_trip_keeps_falling_and_rising_apart_at_each_temperature():
     curves = plots.trip_against_temperature(CASES / "trip")
-    assert curves["tt"][-40] == pytest.approx((1.0995, 1.1305))
-    assert curves["ss_cold"][125] == pytest.approx((1.1010, 1.1290))
-
-
-def test_rows_without_temperature_are_left_out():
-    curves = plots.trip_against_temperature(CASES / "trip")
-    assert sorted(curves["tt"]) == [-40, 125]
+    assert curves["tt"][-40] == (1.0995, 1.1305)
+    assert curves["ss_cold"][125] == (1.1010, 1.1290)
+    assert sorted(curves["ff_hot"]) == [-40, 125]
 
 
 def test_corner_without_trip_raises():
     with pytest.raises(plots.MissingData):
-        plots.trip_against_temperature(CASES / "nohyst")
+        plots.trip_against_temperature(CASES / "nocorner")
 
 
-def test_missing_values_file_raises(tmp_path):
+def test_run_without_rising_trip_raises():
+    with pytest.raises(plots.MissingData):
+        plots.trip_against_temperature(CASES / "norising")
+
+
+def test_missing_run_folder_raises(tmp_path):
     with pytest.raises(plots.MissingData):
         plots.trip_against_temperature(tmp_path)
 
