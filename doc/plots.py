@@ -184,16 +184,19 @@ def plot_rf_level(models, points, path):
 
 def plot_trip_temperature(curves, path):
     plt = pyplot()
-    figure, axes = plt.subplots(figsize=(5.5, 3.6))
+    figure, (falling, hysteresis) = plt.subplots(1, 2, figsize=(8, 3.4))
     for corner, colour in zip(CORNERS, ["C0", "C1", "C3"]):
         temps = sorted(curves[corner])
-        axes.plot(temps, [curves[corner][temp][0] for temp in temps], "o-", color=colour, label=f"{corner} falling")
-        axes.plot(temps, [curves[corner][temp][1] for temp in temps], "s--", color=colour, label=f"{corner} rising")
-    axes.axhspan(1.07, 1.13, color="0.92", zorder=0)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("trip at the pin, nominal (V)")
-    axes.legend(fontsize=7, ncol=3)
-    axes.grid(alpha=0.3)
+        falling.plot(temps, [1000 * (curves[corner][temp][0] - 1.1) for temp in temps], "o-", color=colour,
+                     label=corner)
+        hysteresis.plot(temps, [1000 * (curves[corner][temp][1] - curves[corner][temp][0]) for temp in temps],
+                        "s-", color=colour, label=corner)
+    falling.set_ylabel("falling trip at the pin minus 1.100 V (mV)")
+    hysteresis.set_ylabel("hysteresis at the pin, nominal (mV)")
+    for axes in (falling, hysteresis):
+        axes.set_xlabel("temperature (C)")
+        axes.legend(fontsize=7)
+        axes.grid(alpha=0.3)
     save(plt, figure, path)
 
 

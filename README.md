@@ -97,3 +97,12 @@ make test       # netlists, the project's own tests and signoff run on every con
 ```
 
 `make test` installs pytest where it is missing. `bash .ci/run` also installs make where it is missing, prints `signoff/pending` and runs `make test`.
+
+Longer runs stay outside CI and write their records into `doc/`:
+
+| target | runs | writes |
+|---|---|---|
+| `make rf-sweep` | rf bench on the extracted preamp at 30 MHz to 1 GHz and at 0.5 to 1.0 V peak, tt and ff_hot | `doc/rf_sweep.md` |
+| `make crossings` | every bench once at the four crossing corners of `runs/crossings.toml` | `doc/crossings.md` |
+| `make datasheet` | slow supply ramp, trip against temperature, step and power-up at tt, model at tt and ff_hot | the datasheet plots in `doc/` (installs matplotlib where it is missing) |
+| `make picture` | the built GDS of the preamp | `doc/preamp_layout.png` |
