@@ -87,7 +87,9 @@ def main(runs, commit, command):
     print("|---|---|" + "---|" * len(CORNERS))
     for bench, words, cells in rows:
         print(f"| {bench} | {words} | " + " | ".join(cells) + " |")
-    print("\nsignoff's own verdicts on the rows at these corners, as it printed them:\n")
+    print("\nsignoff's own verdicts on the rows at these corners follow, as it printed them. `--corner` puts the "
+          "crossings in place of each row's own corners, so the rows that the specification binds at the typical "
+          "corner only (supply_current, function_typical, model_agreement) are judged here too.\n")
     print("```")
     for bench in benches:
         for line in verdicts(pathlib.Path(runs) / f"{bench}.log"):

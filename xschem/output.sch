@@ -15,12 +15,12 @@ T {as M3} 260 -230 0 1 0.2 0.2 {}
 T {long feedback, soft snap, sets the falling threshold} 680 -500 0 0 0.2 0.2 {}
 T {feedback, sets the rising threshold} 680 -300 0 0 0.2 0.2 {}
 T {RISE DELAY} 900 -740 0 0 0.2 0.2 {}
-T {A good TRIGGER must hold for about 1.1 us before it reaches the NOR, so a short false good
+T {A good TRIGGER must hold for about 0.7 us before it reaches the NOR, so a short false good
 at a burst onset never reaches NBOR, BOR or KICK. A bad TRIGGER clears TIMER at once.} 900 -710 0 0 0.2 0.2 {}
 T {trigger node route} 815 -270 0 0 0.2 0.2 {}
 T {long and narrow, sets the delay} 1200 -490 0 0 0.2 0.2 {}
 T {resets TIMER in a few ns} 1200 -290 0 0 0.2 0.2 {}
-T {0.18 pF, sets the delay} 1355 -250 0 0 0.2 0.2 {}
+T {0.12 pF, 0.7 us, 1.1 us at the slowest crossing} 1355 -250 0 0 0.2 0.2 {}
 T {minimum inverter, sharp edge} 1660 -490 0 0 0.2 0.2 {}
 T {minimum inverter, with M25} 1660 -290 0 0 0.2 0.2 {}
 T {DECISION NOR} 1900 -740 0 0 0.2 0.2 {}
@@ -243,7 +243,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 520 0 0 {name=C4 model=cparasitic C=20f spicepr
 C {sg13g2_pr/cap_cpara.sym} 2560 520 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -480 0 0 {name=M23 l=90u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -280 0 0 {name=M24 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1340 -320 0 0 {name=C8 model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1340 -320 0 0 {name=C8 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -480 0 0 {name=M25 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -280 0 0 {name=M26 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -560 0 1 {name=l1 lab=VDD}

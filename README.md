@@ -28,7 +28,7 @@ The leaves are xschem schematics in `xschem/`, netlisted by the Makefile. The to
 | filters | INP INN INP_LP INN_LP CTRLP CTRLN GATEP GATEN VSS | two input low-passes (200 kOhm rppd, 0.35 pF), two gate filters (150 kOhm rppd, 0.8 pF) |
 | preamp | VDD VSS INP INN INP_LP INN_LP OUTP OUTN CTRLP GATEP CTRLN GATEN VBS VBP | main pair, two replica pairs with 0.3 pF on CTRL, VBS generator |
 | comparator | VDD VSS INP INN OUT VBP VBN | PMOS-input stage and NMOS common-source stage, 3 uA each |
-| output | VDD VSS IN PGOOD NBOR BOR KICK VBP | Schmitt trigger, 1 us delay on the good edge, NBOR driver gated by PGOOD, BOR, KICK |
+| output | VDD VSS IN PGOOD NBOR BOR KICK VBP | Schmitt trigger, 0.7 us delay on the good edge, NBOR driver gated by PGOOD, BOR, KICK |
 | por | VDD VSS PGOOD VBP VBN | threshold-chain level detector and MIM hold timer |
 | refcheck | VDD VSS VREF POR_GOOD PGOOD VBP VBN | PMOS comparator of VREF against 2/13 of VDD, delayed pass, gate on the por cell's PGOOD, 0.3 uA sink on VREF |
 | bias | VDD VSS VBP VBN | rppd beta multiplier with start-up, 1 uA unit current |
@@ -64,7 +64,7 @@ The preamp and its replicas are drawn by `layout/preamp.tcl` (picture in `doc/pr
 
 The replica loops cross over at 0.44 to 0.52 MHz with a DC loop gain of 140 to 170 (`signoff sim` of the loop bench at the three corners on commit 8ef3d5c, schematic with the extracted preamp). After 0.5 V peak CW at 100 MHz switches on, the shift is back within 1 mV of its final value in 0.7 to 0.9 us (cwstep bench in the same runs; CI does not run it). Under 1 V peak CW at 30 MHz the GATE ripple is 60 to 111 mV peak to peak (loop bench on commit 753635f, schematic, before the preamp was drawn), far above the 5 mV that the plan aimed for, and the rf rows are met with it.
 
-Burst response: with the pin at 1.080 V and at 1.140 V, three 100 MHz bursts of 0.5 V peak (2 us on, 2 us off, 50 ns edges) leave NBOR in its correct state at every corner, with no wrong time (burst bench in the same CI run, extracted preamp). NBOR rises about 1 us after the comparator reports a good rail, so a short false 'good' at a burst onset does not reach it, while NBOR still falls within the step row's time.
+Burst response: with the pin at 1.080 V and at 1.140 V, three 100 MHz bursts of 0.5 V peak (2 us on, 2 us off, 50 ns edges) leave NBOR in its correct state at every corner, with no wrong time (burst bench in the same CI run, extracted preamp). NBOR rises about 0.7 us after the comparator reports a good rail, so a short false 'good' at a burst onset does not reach it, while NBOR still falls within the step row's time.
 
 Reference check: NBOR is held low while VREF is below 2/13 of VDD, so a lost reference fails safe. VREF must come from a source of at most 1 kOhm output resistance, because the IP sinks a fraction of a microampere from it so that a floating VREF falls below the check. The check passes only after VREF has stayed above it for about a microsecond, so that the preamplifier and comparator have turned a returning VREF into a bad rail first. The refcheck bench counts wrong NBOR states with the pin at 1.2 V and at 1.0 V through a supply ramp with VREF floating, VREF at 0 V, VREF released from 0.600 V (source opened, 1 GOhm to VSS) and VREF returning to 0.600 V. On the top level before the check (the deck run outside signoff with the por cell's PGOOD wired straight to the output cell) it counts 4 at each corner, and on commit 6056c1d it counts none at the three corners and at the crossings ss_cold with 3.6 V and ff_hot with 3.0 V. The figures below are from `signoff sim signoff/reuvmon.toml reflevel` on commit ce8f7d8, whose circuit is that of 6056c1d (extracted preamp, other cells schematic). The bench ramps VREF down with the pin at 1.2 V, returns it to 0.600 V and then releases it.
 

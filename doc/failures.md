@@ -40,6 +40,7 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **Trip moved by 35 to 170 mV at ff_hot with the inputs near 0.6 V.** With the pair's body on its source the pair left saturation. Fix: pair body on VDD.
 - **NBOR rise delay from a bias mirror spread from 0.74 to 1.50 us.** The first rise delay charged the 0.18 pF timing capacitor from a quarter-unit PMOS on VBP. The bias current moves further over the corners than VDD moves the threshold of the following inverter, so the delay doubled from ff_hot to ss_cold (output and bias cells alone, schematic). Fix: a long PMOS (w=0.3u l=90u) with its gate on TRIGGER charges the capacitor. Its current rises with VDD, and the delay reads 1.03 us at tt and 1.07 us at ss_cold and ff_hot in the same test.
 - **A longer charging device gave a shorter delay.** With a switch between the long PMOS and the timing node, the channel charge of the long device was dumped onto the node as the switch closed. Going from l=150u to l=190u shortened the delay at ss_cold and ff_hot. Fix: no switch, the long device itself takes TRIGGER on its gate.
+- **NBOR released 1.57 us after the rail recovered at a crossing.** At fast devices, 125 C, 3.0 V and weak passives, the comparator reported a good rail 0.23 us after the pin returned from 1.0 to 1.2 V, and the rise delay took another 1.57 us, so the function bench, which expects NBOR high 1.5 us after the return, counted one wrong state (`make crossings`, commit 1722e08). The long charging PMOS loses current at low supply and high temperature, and the weak-corner MIM adds capacitance. Fix: the timing capacitor went from 11 x 11 um to 9 x 9 um (0.12 pF), and the delay now reads 0.72 us at tt, 0.75 us at ss_cold and 1.11 us at that crossing. The function bench then counts no wrong state at that crossing and at the three corners, and the burst bench none at the corners and the crossings.
 - **More trip samples stopped once the rise delay was added.** On a branch whose comparator still took the shared VBP, 9 of 62 mismatch samples at tt and ff_hot stopped with 'timestep too small' with the l=90u charging device, and a device of l=30u into 0.66 pF gave the same delay with 2 stops in 60. With the local comparator mirror every sample runs with l=90u (90 in CI and 300 at tt, commit 92ccd56), so the design keeps l=90u and the 0.18 pF capacitor, a quarter of the other's area.
 
 ## Reference check
@@ -54,6 +55,11 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **The quick return in the function bench did not catch a missing kick network.** The pin stepped back to 1.118 V at a fixed time, 0.7 us after NBOR fell, when the resistive hysteresis had already settled, so the bench read no error at tt with C_K cut away. Fix: a latch in the bench times the return from the NBOR edge (about 40 ns after it). With C_K cut away NBOR then rises again and the bench counts one error, and the planted fault kick_to_ground keeps that case in CI.
 - **The rise delay hid a missing kick network.** With the NBOR rise delay in the output cell, the planted fault kick_to_ground no longer failed the function bench (CI on commit 079dbd8). With C_K's far end on VSS the comparator reported 'good' again on the quick return to 1.118 V, while the tap relaxed to its new ratio with its 0.4 us time constant, but NBOR needs about 1 us of 'good' before it rises. Fix: the bench also watches the comparator's own output from the NBOR edge until the pin rises again, and counts an error if it reports 'good'. At tt the design holds it at 25 mV, and with the fault it reaches 3.3 V (function bench at tt with the extracted preamp, commit 92ccd56 with the new bench).
 - **A flat preamp output stopped the rf measurement with a divide error.** With the stand-in clipped, the gain secant was zero and the shift was divided by it before the window check. Fix: the shift is withheld with its own message when the gain is under 0.1, and computed only inside the window check.
+
+## Model and its fault
+
+- **The planted low-pass fault no longer landed well past the band row.** The review had simulated R_LP at a hundredth of its length at -47 mV (30 MHz, tt) on the circuit of the plan. On the final loops the model reads -13.1, -17.5 and -9.1 mV worst-case at tt, ss_cold and ff_hot, and the rf bench -7.6 mV at 100 MHz and tt, because the faster, higher-gain loops now remove most of what the reference-side replica rectifies. The fault is caught at ss_cold only, by 2.5 mV. We tried three other slips in the filters cell on copies of the project (model at tt and ss_cold, commit 0f762b5): R_LP shortened on the tap side only (the same -13.1 and -17.5 mV, since VREF carries no RF), the tap-side gate-filter resistor at a hundredth of its length (-0.63 mV) and the tap-side C_LP on the tap instead of INP_LP (-1.8 mV). None of them moved the model further, so the R_LP fault stays, with its margin recorded.
+- **The fault patch was made against the unwired filters sheet.** It was written before the sheets gained wires, so it no longer applied. Fix: the patch was made again from the wired sheet and applied to a copy before it was committed.
 
 ## Preamp layout
 

@@ -14,7 +14,7 @@ The replica loop acts in step 3. The replica's rectified current moves CTRL and 
 
 The loop's range comes from a DC sweep of a current into each CTRL node. `gate_margin_mv` is the smallest distance, over all cases, from the solved GATE to the span over which GATE's response to that current stays within a factor of two of its response at rest. A negative margin means that the loop has left its linear range.
 
-The same three steps on the rf_plain circuit (loops opened, both degeneration gates on VBS) give `plain_mv`.
+The same three steps on the rf_plain circuit (loops opened, both degeneration gates on VBS) give `plain_mv`. The closed-loop circuit is solved at the seven frequencies at 0.5 V peak and at 100 MHz with 0.75 and 1.0 V peak, and the plain pair at the seven frequencies at 0.5 V peak. The log lists every one of these shifts, and `doc/plots.py` draws them against the rf sweep.
 
 ## Threshold and trip noise
 
@@ -32,10 +32,10 @@ Trip noise is an estimate from .noise. The pin is driven directly and held where
 | shift_1v_mv | model at 100 MHz, 1 V peak |
 | gate_margin_mv | loop range left, as above |
 | plain_mv | model of the plain pair at 100 MHz, 0.5 V peak |
-| rf_transistor_mv | benches/rf.sp in the same bench (tt and ff_hot) |
+| rf_transistor_mv | the rf bench in the same bench (tt and ff_hot) |
 | agreement_mv | shift_100m_mv minus rf_transistor_mv |
-| plain_transistor_mv | benches/rf_plain.sp in the same bench (tt) |
-| plain_ratio | plain_mv over plain_transistor_mv (tt) |
+| plain_transistor_mv | the rf_plain bench in the same bench (tt and ff_hot) |
+| plain_ratio | plain_mv over plain_transistor_mv (tt and ff_hot) |
 | trip_falling_v, hysteresis_mv | threshold at the pin |
 | trip_noise_uv | trip noise at the pin, rms, an estimate from .noise |
 
