@@ -22,31 +22,31 @@ Conducted RF on the rail reaches the input pair almost undivided, because the di
 | temperature | -40 to 125 C |
 | VREF | 0.600 V through at most 1 kOhm |
 | NBOR load | 1 pF in every testbench |
-| VDD above which NBOR reports a good rail, 1 ms supply ramp | 2.41 V (tt), 2.64 V (ss_cold), 2.15 V (ff_hot) |
+| lowest VDD at which NBOR reports a good rail, 1 ms supply ramp | 2.41 V (tt), 2.64 V (ss_cold), 2.15 V (ff_hot) |
 
-Below these supply levels the power-on hold keeps NBOR low. With the pin at 1.0 V NBOR stays below 11 mV through the whole 1 ms ramp at all three corners. These figures are from the slowramp bench (`make datasheet`, schematic with the extracted preamp).
+Below these supply levels the power-on hold keeps NBOR low, which is the safe state, so NBOR is valid through the whole ramp. With the pin at 1.0 V NBOR stays below 11 mV through the whole 1 ms ramp at all three corners. These figures are from the slowramp bench (`make datasheet` on commit 1ae31fe, schematic with the extracted preamp).
 
 ## Operation
 
-The comparator's decision passes a Schmitt trigger and a rise delay to NBOR of 0.72 us at tt and 0.75 us at ss_cold (1.11 us at the slowest crossing, fast devices at 125 C and 3.0 V with weak passives), measured from the comparator's good decision to NBOR on the return from the droop of the function bench (its decks from `signoff sim`, run again with these two measures added, schematic with the extracted preamp). A falling decision reaches NBOR at once, so a droop is reported within the step response below. A 'good' decision must persist through the delay, so a short false 'good' at the onset of an RF burst never reaches NBOR. NBOR switches a segment of the divider for about 30 mV of hysteresis, and a small capacitor from a buffered copy of NBOR moves the tap by the same step as NBOR switches.
+The comparator's decision passes a Schmitt trigger and a rise delay to NBOR of 0.72 us at tt and 0.75 us at ss_cold (1.11 us at the slowest crossing, fast devices at 125 C and 3.0 V with weak passives), measured from the comparator's good decision to NBOR on the return from the droop of the function bench (its decks from `signoff sim` on the circuit of commit 1ae31fe, run again with these two measures added, schematic with the extracted preamp). A falling decision reaches NBOR at once, so a droop is reported within the step response below. A 'good' decision must persist through the delay, so a short false 'good' at the onset of an RF burst never reaches NBOR. NBOR switches a segment of the divider for about 30 mV of hysteresis, and a small capacitor from a buffered copy of NBOR moves the tap by the same step as NBOR switches.
 
-The power-on hold keeps NBOR low until VDD passes about 2.4 V and a hold timer has run out. The reference check keeps NBOR low while VREF is below 2/13 of VDD (0.455 to 0.549 V over the corners), and passes only after VREF has stayed above it for about 1 us. A floating VREF is pulled below the check by the internal sink within 0.2 to 0.7 us. These figures are from the reflevel bench (`signoff sim signoff/reuvmon.toml reflevel` on commit ce8f7d8, whose circuit is that of this design, extracted preamp).
+The power-on hold keeps NBOR low until VDD passes about 2.4 V and a hold timer has run out. The reference check keeps NBOR low while VREF is below 2/13 of VDD (0.455 to 0.549 V over the corners), and passes only after VREF has stayed above it for about 1 us. A floating VREF is pulled below the check by the internal sink within 0.2 to 0.7 us. These figures are from the reflevel bench (`signoff sim signoff/reuvmon.toml reflevel` on commit ce8f7d8, whose reference check, por and bias cells are those of this design, extracted preamp).
 
 ## Results
 
-All figures below are from `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit cd6e9f8, outside CI, with the preamp extracted (capacitance only) and every other cell as a schematic with estimated wire loads. The model rows are from the model bench in the same run, whose parameters come from block simulations at each corner on the same netlists.
+All figures below are from `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit 1ae31fe, outside CI, with the preamp extracted (capacitance only) and every other cell as a schematic with estimated wire loads. The model rows are from the model bench in the same run, whose parameters come from block simulations at each corner on the same netlists.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0865 to 1.1119 | 1.0869 to 1.1115 | 1.0862 to 1.1126 | schematic, extracted preamp |
-| hysteresis (mV) | 20 to 40 | 31.8 | 32.2 | 30.8 | schematic, extracted preamp |
+| hysteresis (mV) | 20 to 40 | 31.5 | 31.9 | 30.5 | schematic, extracted preamp |
 | trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.25 | +0.35 | +0.19 | schematic, extracted preamp |
 | tap transfer at 100 MHz (% of DC ratio) | at least 95 | 99.8 | 100.8 | 98.6 | schematic, extracted preamp |
 | worst trip shift, 30 MHz to 1 GHz at 0.5 V peak (mV) | -15 to 15 | -0.64 | -0.57 | -0.63 | model |
 | model minus extracted, 100 MHz shift (mV) | -3 to 3 | -0.02 | | | model and extracted |
 | trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +0.97 | +1.16 | +0.78 | model |
 | trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.28 | +1.40 | +0.87 | schematic, extracted preamp |
-| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 173 | 244 | 116 | schematic, extracted preamp |
+| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 173 | 243 | 116 | schematic, extracted preamp |
 | highest NBOR on a 10 us supply ramp (mV) | at most 400 | 1.7 | 2.1 | 1.9 | schematic, extracted preamp |
 | NBOR release after the ramp (us) | at most 20 | 5.7 | 11.3 | 1.3 | schematic, extracted preamp |
 | supply current, pin at 1.2 V (uA) | at most 40 | 29.1 | | | schematic, extracted preamp |
@@ -62,13 +62,13 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and f
 
 ![falling trip and hysteresis against temperature](trip_temperature.png)
 
-The trip against temperature is nominal (no mismatch), from the trip bench at each corner's supply and process at -40, 27 and 125 C (`make datasheet`, schematic with the extracted preamp). The falling trip stays within 1.0986 to 1.0990 V and the hysteresis within 30.8 to 32.3 mV.
+The trip against temperature is nominal (no mismatch), from the trip bench at each corner's supply and process at -40, 27 and 125 C (`make datasheet` on commit 1ae31fe, schematic with the extracted preamp). The falling trip stays within 1.0986 to 1.0989 V and the hysteresis within 30.5 to 31.9 mV.
 
 ![NBOR after a pin step](step.png)
 
 ![power-up](powerup.png)
 
-The step and power-up waveforms are the step and powerup benches at tt, run again by `doc/plots.py` from the folders of `make datasheet`.
+The step and power-up waveforms are the step and powerup benches at tt, run again by `doc/plots.py` from the folders of the same `make datasheet`.
 
 ## RF immunity
 
@@ -90,7 +90,7 @@ The closed-loop figures are from the results run above. The plain-pair transisto
 
 ## Threshold and noise
 
-The model places the nominal falling trip at 1.1002 V at tt and ss_cold and 1.1007 V at ff_hot, with 29.0, 29.0 and 28.1 mV of hysteresis, from the divider ratio (6/11 in the normal state, 0.5315 in reset) and the offsets of the preamp and comparator. The trip bench reads 1.0986 to 1.0990 V nominal on the transistors. The model leaves out the reference check, whose 0.3 uA sink through the bench's 1 kOhm lowers VREF and so the trip by about 0.5 mV at the pin.
+The model places the nominal falling trip at 1.1002 V at tt and ss_cold and 1.1007 V at ff_hot, with 29.0, 29.0 and 28.1 mV of hysteresis, from the divider ratio (6/11 in the normal state, 0.5315 in reset) and the offsets of the preamp and comparator. The trip bench reads 1.0986 to 1.0989 V nominal on the transistors. The model leaves out the reference check, whose 0.3 uA sink through the bench's 1 kOhm lowers VREF and so the trip by about 0.5 mV at the pin.
 
 Trip noise is an estimate from .noise. The noise of the preamp and comparator, input-referred at the pin with the pin at the comparator's switching point, is 191 uV rms at tt, 137 uV at ss_cold and 312 uV at ff_hot over the comparator's bandwidth (model bench, results run above). That is about 1 % of the hysteresis.
 
@@ -98,7 +98,7 @@ Trip noise is an estimate from .noise. The noise of the preamp and comparator, i
 
 The falling trip with 3 sigma of mismatch is in the results table (30 samples a corner). A 300-sample run at tt gave falling trips from 1.0864 to 1.1118 V with a sigma of 4.95 mV, and ten mismatch samples of the rf bench gave +0.03 to +0.42 mV at tt and +0.09 to +0.26 mV at ff_hot (`doc/mismatch.md`). Those runs were made before the reference check was added, which moves the nominal trip down by 0.5 mV at tt.
 
-Every bench was run once more at four crossings of the corners (`doc/crossings.md`, commit 1722e08). The trip, RF, step, power-up, loop, start-up, reference and burst rows hold there.
+Every bench was run once more at four crossings of the corners (`make crossings` on commit 1ae31fe, `doc/crossings.md`), and every row holds there except the supply current, which the specification bounds at tt only and which reaches 42.8 uA with fast devices, 125 C, 3.0 V and strong passives. The first run of the crossings, on commit 1722e08, counted one wrong NBOR state in the function sequence with fast devices, 125 C, 3.0 V and weak passives, where NBOR was released 1.57 us after the rail recovered. The smaller rise-delay capacitor of this design mended it (`doc/failures.md`).
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Mismatch
 
-Every run below simulates the extracted preamp with the other cells as schematics with estimated wire loads. Each was run once outside CI with the fixed seeds that signoff draws. The trip runs were made on commit 92ccd56, whose circuits are those of the current design (the later commits change benches and documents, and redraw the sheets with wires, which leaves every netlist the same but for the names of the divider's internal string nodes). The tt, ss_cold and ff_hot rows are CI's own 30-sample runs of that commit on a clean clone. The rf runs were made on commit 8ef3d5c, whose preamp and comparator are those of the current design. Per-sample figures were read from each sample's run.log, and the mean and 3 sigma of each case were computed from its values (sample standard deviation).
+Every run below simulates the extracted preamp with the other cells as schematics with estimated wire loads. Each was run once outside CI with the fixed seeds that signoff draws. The trip runs were made on commit 92ccd56. Its preamp, divider, filters, comparator and bias are those of the current design (the sheets were later redrawn with wires, which leaves every netlist the same but for the names of the divider's internal string nodes). The tt, ss_cold and ff_hot rows are CI's own 30-sample runs of that commit on a clean clone. The rf runs were made on commit 8ef3d5c, whose preamp and comparator are those of the current design. Two later changes are not in these runs: the reference check, whose VREF sink lowers the nominal trip by about 0.5 mV, and the smaller rise-delay capacitor of the output cell, which acts only after the comparator has decided. The 30-sample figures of the final design are in the datasheet. Per-sample figures were read from each sample's run.log, and the mean and 3 sigma of each case were computed from its values (sample standard deviation).
 
 ## Falling trip and hysteresis
 

@@ -43,7 +43,7 @@ The locked rows judge shift_worst_mv, shift_1v_mv (stretch) and agreement_mv at 
 
 ## Results
 
-The figures below are from `signoff sim signoff/reuvmon.toml model --corner tt,ss_cold,ff_hot -j 1` on commit 86b8e95, with its run folder outside the project. The model's parameters and the transistor figures in the same bench are from the extracted preamp, with the other blocks as schematics. The rows that hold only at tt were not printed at ss_cold, because `--corner` puts its corners in place of each row's.
+The figures below are from the model bench in `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit 1ae31fe, outside CI. The model's parameters and the transistor figures in the same bench are from the extracted preamp, with the other blocks as schematics. The transistor runs sit in the bench at tt and ff_hot only.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
@@ -51,17 +51,21 @@ The figures below are from `signoff sim signoff/reuvmon.toml model --corner tt,s
 | shift at 100 MHz, 0.5 V peak (mV) | +0.233 | +0.276 | +0.186 | model |
 | shift at 100 MHz, 0.5 V peak (mV) | +0.249 | | +0.189 | extracted, rf bench |
 | model minus transistors (mV) | -0.016 | | -0.003 | |
+| shift at 100 MHz, 0.75 V peak (mV) | +0.535 | +0.628 | +0.427 | model |
 | shift at 100 MHz, 1 V peak (mV) | +0.971 | +1.156 | +0.782 | model |
 | plain pair at 100 MHz, 0.5 V peak (mV) | -21.68 | -28.88 | -14.82 | model |
-| plain pair at 100 MHz, 0.5 V peak (mV) | -23.95 | | | extracted, rf_plain bench |
-| plain pair, model over transistors | 0.905 | | | |
+| plain pair at 100 MHz, 0.5 V peak (mV) | -23.95 | | -15.47 | extracted, rf_plain bench |
+| plain pair, model over transistors | 0.905 | | 0.958 | |
+| plain pair, worst of 30 MHz to 1 GHz at 0.5 V peak (mV) | -29.18 at 1 GHz | -38.29 at 1 GHz | -20.33 at 1 GHz | model |
 | GATE margin (mV) | 153 | 104 | 224 | model |
 | falling trip (V) | 1.1002 | 1.1002 | 1.1007 | model, nominal |
 | hysteresis (mV) | 29.0 | 29.0 | 28.1 | model, nominal |
 | trip noise at the pin, rms (uV), estimate from .noise | 191 | 137 | 312 | model |
-| bench time (s) | 134 | 23 | 114 | |
+| model time (s) | 32 | 34 | 21 | |
 
-Across the band the model follows the transistors of `doc/rf_sweep.md` within 0.09 mV at 0.5 V peak. Those runs (rf bench, extracted preamp) were made on commit 9fcdb03 with an uncommitted change to the model's noise deck, which the rf bench does not use.
+The same figures came out of the model bench in `make datasheet` on the same commit, and the closed-loop band figures did not change from the first model run on commit 86b8e95.
+
+Across the band the model follows the transistors of `doc/rf_sweep.md` (commit 48fd345) within 0.09 mV at 0.5 V peak.
 
 | frequency (MHz) | model tt | transistors tt | model ff_hot | transistors ff_hot |
 |---|---|---|---|---|
@@ -70,7 +74,7 @@ Across the band the model follows the transistors of `doc/rf_sweep.md` within 0.
 | 300 | +0.016 | +0.068 | +0.027 | +0.036 |
 | 1000 | -0.069 | +0.019 | -0.031 | +0.004 |
 
-At 1 V peak and 100 MHz the model reads +0.97 mV at tt and +0.78 mV at ff_hot against +1.28 and +0.87 mV on the transistors.
+At 100 MHz the model reads +0.54 and +0.97 mV at 0.75 and 1 V peak at tt, against +0.67 and +1.28 mV on the transistors, and +0.43 and +0.78 mV at ff_hot against +0.45 and +0.87 mV.
 
 ## Limits
 
@@ -82,13 +86,6 @@ At 1 V peak and 100 MHz the model reads +0.97 mV at tt and +0.78 mV at ff_hot ag
 
 `tests/faults/rf_lowpass_short.patch` draws both R_LP resistors at a hundredth of their length, so the low-pass corner moves up about a hundredfold from near 1.6 MHz and the replicas see the RF on both inputs. The [[fault]] entry expects the row rf_band_model to fail.
 
-The patch was applied to a copy of commit 86b8e95 with the filters netlist rebuilt, and `signoff sim signoff/reuvmon.toml model --corner tt,ss_cold,ff_hot -j 1` was run there. The unpatched figures are those of the results above.
+In `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit cd6e9f8 (whose filters, preamp and model are those of 1ae31fe) the fault run read -17.50 mV at ss_cold and failed the row there, with -13.1 and -9.1 mV at tt and ff_hot inside it. The design without the patch met the row in the same run (-0.64 mV at worst). A copy of commit 0f762b5 with the patch on the tap side only, run with `signoff sim signoff/reuvmon.toml model --corner tt,ss_cold`, gave the same figures, and the transistors read -7.65 mV at 100 MHz and tt there, 0.51 mV from the model.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| worst shift, 0.5 V peak (mV), model, at 30 MHz | -13.09 | -17.50 | -9.07 |
-| shift at 100 MHz, 0.5 V peak (mV), model | -7.06 | -7.56 | -5.80 |
-| shift at 100 MHz, 0.5 V peak (mV), extracted, rf bench | -7.57 | | -6.01 |
-| shift at 100 MHz, 1 V peak (mV), model | -28.51 | -30.78 | -23.12 |
-
-The band row fails at ss_cold only, by 2.5 mV, and holds at tt and ff_hot. Because a [[fault]] reruns its row at every corner of that row, the fault is caught, but with little margin. With the patch the transistors read -7.6 mV at 100 MHz and tt, and the model agrees with them within 0.6 mV.
+The band row therefore fails at ss_cold only, by 2.5 mV. The faster loops remove most of what the reference-side replica rectifies, and no other slip in the schematic cells that we tried moves the model further (`doc/failures.md`).
