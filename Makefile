@@ -75,12 +75,12 @@ crossings: netlists gds
 	rm -rf $(CROSSINGS)
 	@mkdir -p $(CROSSINGS)
 	$(foreach b,$(CROSS_BENCHES),$(CROSS_SIM) > $(CROSSINGS)/$(b).log 2>&1 || true;)
-	python3 doc/crossings.py $(CROSSINGS) $(COMMIT) "$(foreach b,$(CROSS_BENCHES),$(CROSS_SIM);)" > doc/crossings.md.new
+	python3 -m model.crossings $(CROSSINGS) $(COMMIT) "$(foreach b,$(CROSS_BENCHES),$(CROSS_SIM);)" > doc/crossings.md.new
 	mv doc/crossings.md.new doc/crossings.md
 
 # DATASHEET
 # Outside CI: the slow supply ramp, the trip against temperature, the step and power-up waveforms and the
-# model's curves at tt and ff_hot, then the plots (doc/plots.py needs matplotlib).
+# model's curves at tt and ff_hot, then the plots (model.plots needs matplotlib).
 DATASHEET := build/datasheet
 
 datasheet: netlists gds
@@ -91,7 +91,7 @@ datasheet: netlists gds
 	signoff sim signoff/reuvmon.toml powerup --corner tt -j 1 --out $(DATASHEET)/powerup
 	signoff sim signoff/reuvmon.toml model --corner tt,ff_hot -j 2 --out $(DATASHEET)/model
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
-	python3 doc/plots.py --trip $(DATASHEET)/trip \
+	python3 -m model.plots --trip $(DATASHEET)/trip \
 		--model $(DATASHEET)/model/spec/model/tt/command.log $(DATASHEET)/model/spec/model/ff_hot/command.log \
 		--step $(DATASHEET)/step/spec/step/tt --powerup $(DATASHEET)/powerup/spec/powerup/tt
 

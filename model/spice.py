@@ -70,6 +70,13 @@ def run(decks, folder):
     return logs
 
 
+def number(word, source="log"):
+    """A finite number written in a log or table; anything else raises."""
+    if not re.fullmatch(NUMBER, word.strip()) or not math.isfinite(float(word)):
+        raise SimulationError(f"{source}: '{word}' is not a number")
+    return float(word)
+
+
 def values(text, names, source="log"):
     """The last 'name = number' of each name in a log; a missing or non-finite one raises."""
     found = {}
@@ -77,11 +84,16 @@ def values(text, names, source="log"):
         matches = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
         if not matches:
             raise SimulationError(f"{source}: no value for {name}")
-        word = matches[-1]
-        if not re.fullmatch(NUMBER, word) or not math.isfinite(float(word)):
-            raise SimulationError(f"{source}: {name} reads '{word}'")
-        found[name] = float(word)
+        found[name] = number(matches[-1], f"{source}: {name}")
     return found
+
+
+def figure(log, name):
+    """The last 'name = number' in a run log file; a missing file, name or value raises."""
+    log = pathlib.Path(log)
+    if not log.is_file():
+        raise SimulationError(f"no {log}")
+    return values(log.read_text(errors="replace"), [name], str(log))[name]
 
 
 def table(path, columns=None):

@@ -2,7 +2,7 @@ import pathlib
 import re
 import sys
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from .spice import NUMBER
 
 
 def settings(folder):

@@ -1,13 +1,11 @@
-import importlib.util
 import pathlib
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "plots"
-spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
-plots = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(plots)
+from model import plots
+from model.spice import SimulationError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "plots"
 
 
 # TRIP AGAINST TEMPERATURE
@@ -19,23 +17,23 @@ def test_trip_keeps_falling_and_rising_apart_at_each_temperature():
 
 
 def test_corner_without_trip_raises():
-    with pytest.raises(plots.MissingData):
+    with pytest.raises(SimulationError):
         plots.trip_against_temperature(CASES / "nocorner")
 
 
 def test_run_without_rising_trip_raises():
-    with pytest.raises(plots.MissingData):
+    with pytest.raises(SimulationError):
         plots.trip_against_temperature(CASES / "norising")
 
 
 def test_missing_run_folder_raises(tmp_path):
-    with pytest.raises(plots.MissingData):
+    with pytest.raises(SimulationError):
         plots.trip_against_temperature(tmp_path)
 
 
 # MODEL LOG
 def test_model_lines_keep_their_sign_and_kind():
-    curves, figures = plots.model_curves(CASES / "model.log")
+    curves, figures = plots.model_curves(CASES / "model.txt")
     assert curves[("closed", 30.0, 0.5)] == -0.637
     assert curves[("closed", 100.0, 0.75)] == 0.540
     assert curves[("plain", 100.0, 0.5)] == -21.680
@@ -43,12 +41,12 @@ def test_model_lines_keep_their_sign_and_kind():
 
 
 def test_non_finite_model_line_raises():
-    with pytest.raises(plots.MissingData):
-        plots.model_curves(CASES / "model_nan.log")
+    with pytest.raises(SimulationError):
+        plots.model_curves(CASES / "model_nan.txt")
 
 
 def test_log_without_model_lines_raises():
-    with pytest.raises(plots.MissingData):
+    with pytest.raises(SimulationError):
         plots.model_curves(CASES / "sweep.md")
 
 
@@ -59,17 +57,17 @@ def test_sweep_rows_read_and_withheld_rows_dropped():
 
 
 def test_record_without_rows_raises():
-    with pytest.raises(plots.MissingData):
-        plots.sweep_points(CASES / "model.log")
+    with pytest.raises(SimulationError):
+        plots.sweep_points(CASES / "model.txt")
 
 
 # WAVEFORM
 def test_garbled_waveform_raises():
-    with pytest.raises(plots.MissingData):
+    with pytest.raises(SimulationError):
         plots.read_waveform(CASES / "garbled_wave.txt", ["vdd", "nbor"])
 
 
 def test_empty_waveform_raises(tmp_path):
     (tmp_path / "wave.txt").write_text("")
-    with pytest.raises(plots.MissingData):
+    with pytest.raises(SimulationError):
         plots.read_waveform(tmp_path / "wave.txt", ["vdd"])

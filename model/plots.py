@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 import shutil
 import subprocess
@@ -7,33 +6,14 @@ import sys
 import tempfile
 from pathlib import Path
 
-GENERATOR = "doc/plots.py"
+from .spice import NUMBER, SimulationError, number
+from .spice import figure as run_figure
+
+GENERATOR = "python3 -m model.plots"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class MissingData(RuntimeError):
-    pass
-
-
-def number(word, source):
-    if not re.fullmatch(NUMBER, word.strip()) or not math.isfinite(float(word)):
-        raise MissingData(f"{source}: '{word}' is not a number")
-    return float(word)
 
 
 # READING
-def run_figure(log, name):
-    """The last 'name = number' in a run log; a missing log or name, or a non-finite value, raises."""
-    log = Path(log)
-    if not log.is_file():
-        raise MissingData(f"no {log}")
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log.read_text(errors="replace"))
-    if not found:
-        raise MissingData(f"{log}: no value for {name}")
-    return number(found[-1], str(log))
-
-
 def trip_against_temperature(folder):
     """{corner: {temperature: (falling V, rising V)}} from the run folders of a trip run with temp in its at-values."""
     curves = {}
@@ -43,7 +23,7 @@ def trip_against_temperature(folder):
                                                                  run_figure(log, "rising_v"))
     for corner in CORNERS:
         if corner not in curves:
-            raise MissingData(f"no {corner} trip against temperature in {folder}")
+            raise SimulationError(f"no {corner} trip against temperature in {folder}")
     return curves
 
 
@@ -51,7 +31,7 @@ def model_curves(log):
     """Model shifts from the model bench's log: {("closed" or "plain", MHz, V peak): mV} and its named figures."""
     log = Path(log)
     if not log.is_file():
-        raise MissingData(f"no {log}")
+        raise SimulationError(f"no {log}")
     text = log.read_text(errors="replace")
     curves = {}
     pattern = rf"(?m)^\s+(shift|plain pair) at ({NUMBER}) MHz, ({NUMBER}) V peak: (\S+) mV\s*$"
@@ -59,7 +39,7 @@ def model_curves(log):
         key = ("closed" if kind == "shift" else "plain", float(frequency), float(peak))
         curves[key] = number(value, str(log))
     if not curves:
-        raise MissingData(f"{log}: no model shift lines")
+        raise SimulationError(f"{log}: no model shift lines")
     figures = {name: number(value, str(log))
                for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
     return curves, figures
@@ -69,7 +49,7 @@ def sweep_points(path):
     """Transistor shifts from the rf sweep record: {(sweep, corner, MHz, V peak): mV}; a 'none' cell is left out."""
     path = Path(path)
     if not path.is_file():
-        raise MissingData(f"no {path}")
+        raise SimulationError(f"no {path}")
     points = {}
     for line in path.read_text().splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
@@ -80,7 +60,7 @@ def sweep_points(path):
             continue
         points[(sweep, corner, number(frequency, str(path)), number(peak, str(path)))] = number(shift, str(path))
     if not points:
-        raise MissingData(f"{path}: no sweep rows")
+        raise SimulationError(f"{path}: no sweep rows")
     return points
 
 
@@ -89,7 +69,7 @@ def waveform(run_folder, nodes):
     run_folder = Path(run_folder)
     deck = run_folder / "run.sp"
     if not deck.is_file():
-        raise MissingData(f"no {deck}")
+        raise SimulationError(f"no {deck}")
     with tempfile.TemporaryDirectory() as work:
         work = Path(work)
         for item in run_folder.iterdir():
@@ -106,7 +86,7 @@ def waveform(run_folder, nodes):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
         table = work / "wave.txt"
         if result.returncode != 0 or not table.is_file():
-            raise MissingData(f"ngspice failed on {deck}: {result.stderr[-400:]}")
+            raise SimulationError(f"ngspice failed on {deck}: {result.stderr[-400:]}")
         return read_waveform(table, nodes)
 
 
@@ -115,12 +95,12 @@ def read_waveform(table, nodes):
     for line in Path(table).read_text().splitlines():
         fields = line.split()
         if len(fields) != 2 * len(nodes):
-            raise MissingData(f"garbled line in {table}: {line}")
+            raise SimulationError(f"garbled line in {table}: {line}")
         time.append(number(fields[0], str(table)))
         for index, node in enumerate(nodes):
             traces[node].append(number(fields[2 * index + 1], str(table)))
     if not time:
-        raise MissingData(f"empty waveform in {table}")
+        raise SimulationError(f"empty waveform in {table}")
     return time, traces
 
 
@@ -217,7 +197,7 @@ def plot_sequence(run_folder, path, title, window=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser = argparse.ArgumentParser(prog="model.plots")
     parser.add_argument("--trip", help="signoff sim folder of the trip bench against temperature")
     parser.add_argument("--model", nargs=2, metavar=("TT_LOG", "FF_HOT_LOG"), help="model bench logs at tt and ff_hot")
     parser.add_argument("--sweep", default="doc/rf_sweep.md", help="rf sweep record")
@@ -243,6 +223,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except MissingData as error:
+    except SimulationError as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

@@ -68,7 +68,7 @@ The trip against temperature is nominal (no mismatch), from the trip bench at ea
 
 ![power-up](powerup.png)
 
-The step and power-up waveforms are the step and powerup benches at tt, run again by `doc/plots.py` from the folders of the same `make datasheet`.
+The step and power-up waveforms are the step and powerup benches at tt, run again by `python3 -m model.plots` from the folders of the same `make datasheet`.
 
 ## RF immunity
 

@@ -14,7 +14,7 @@ The replica loop acts in step 3. The replica's rectified current moves CTRL and 
 
 The loop's range comes from a DC sweep of a current into each CTRL node. `gate_margin_mv` is the smallest distance, over all cases, from the solved GATE to the span over which GATE's response to that current stays within a factor of two of its response at rest. A negative margin means that the loop has left its linear range.
 
-The same three steps on the rf_plain circuit (loops opened, both degeneration gates on VBS) give `plain_mv`. The closed-loop circuit is solved at the seven frequencies at 0.5 V peak and at 100 MHz with 0.75 and 1.0 V peak, and the plain pair at the seven frequencies at 0.5 V peak. The log lists every one of these shifts, and `doc/plots.py` draws them against the rf sweep.
+The same three steps on the rf_plain circuit (loops opened, both degeneration gates on VBS) give `plain_mv`. The closed-loop circuit is solved at the seven frequencies at 0.5 V peak and at 100 MHz with 0.75 and 1.0 V peak, and the plain pair at the seven frequencies at 0.5 V peak. The log lists every one of these shifts, and `python3 -m model.plots` draws them against the rf sweep.
 
 ## Threshold and trip noise
 
