@@ -1,34 +1,51 @@
-* reflevel: VREF level at which the reference check fails, its sink current, pass delay and release time
+* reflevel: VREF level of the reference check, read by DC sweeps at the corner's supply and at both ends of the supply range
 
-* SOURCES
-.include rails.inc
-vpin pinsrc 0 1.2
-rpin pinsrc pin 10
+* SUPPLY AND BIAS
+vvdd vdd 0 {vdd}
+xbias vdd 0 vbp vbn bias
 
 * REFERENCE
-* VREF is fed from a share of {vref} through 1 kOhm while connect is 1, and otherwise has only 1 GOhm to VSS.
-* The vref node of rails.inc is left unused.
-* It falls from 0.600 V to 0.350 V between 30 and 50 us, steps back to 0.600 V, and is released at 60 us.
-vlevel level 0 pwl(0 1 30u 1 50u 0.5833 50.01u 1)
-vconnect connect 0 pwl(0 1 60u 1 60.01u 0)
-bdrive drive 0 v = v(refsrc) * v(level)
-bref drive ref i = v(drive, ref) / 1k * v(connect)
-rleak ref 0 1g
+vreference refsrc 0 0.6
+rreference refsrc vref 1k
 
-* CIRCUIT
-xdut vdd 0 pin ref nbor reuvmon
-cload nbor 0 1p
-.include ../spice/reuvmon.spice
+* CHECK
+* POR_GOOD is held high, so PGOOD follows the check alone.
+xcheck vdd 0 vref vdd pgood vbp vbn refcheck
+cpgood pgood 0 10f
+.include ../build/netlist/refcheck.spice
+.include ../build/netlist/bias.spice
 
-.tran 10n 65u 0 50n
+.control
+save v(vdd) v(vref) v(refsrc) v(pgood) v(vbn)
 
-* FIGURES
-.meas tran drive_avg avg v(drive) from=26u to=30u
-.meas tran ref_avg avg v(ref) from=26u to=30u
-.meas tran sink_ua param='(drive_avg - ref_avg) * 1e3'
-.meas tran threshold_v find v(ref) when v(xdut.pgood)='vdd/2' fall=1 from=30u
-.meas tran pass_at when v(xdut.pgood)='vdd/2' rise=1 from=50u
-.meas tran pass_us param='(pass_at - 50.01u) * 1e6'
-.meas tran release_at when v(xdut.pgood)='vdd/2' fall=1 from=60u
-.meas tran release_us param='(release_at - 60.01u) * 1e6'
+* SINK AND BIAS AT THE CORNER
+op
+let sink_ua = (v(refsrc) - v(vref)) * 1e3
+let vbn_v = v(vbn)
+print sink_ua vbn_v
+
+* LEVEL AT THE CORNER'S SUPPLY, 3.0 V AND 3.6 V
+* A DC sweep has no filter to follow, so the level is the static one. Each sweep is a new plot,
+* so every level is kept in a variable.
+let corner_vdd = v(vdd)
+let half = corner_vdd / 2
+set half = $&half
+dc vreference 0.30 0.70 0.5m
+meas dc level_corner_v find v(vref) when v(pgood)=$half rise=1
+set level_corner = $&level_corner_v
+alter vvdd dc=3.0
+dc vreference 0.30 0.70 0.5m
+meas dc level_3v0_v find v(vref) when v(pgood)=1.5 rise=1
+set level_3v0 = $&level_3v0_v
+alter vvdd dc=3.6
+dc vreference 0.30 0.70 0.5m
+meas dc level_3v6_v find v(vref) when v(pgood)=1.8 rise=1
+set level_3v6 = $&level_3v6_v
+
+compose levels values $level_corner $level_3v0 $level_3v6
+let level_v = vecmax(levels)
+let level_low_v = vecmin(levels)
+print level_v level_low_v
+.endc
+
 .end

@@ -9,14 +9,14 @@ N -700 260 1100 260 {}
 C {iopin.sym} -700 -420 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -700 260 0 1 {name=p2 lab=VSS}
 T {THRESHOLD} -660 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -600 -300 0 0 {name=R1 w=0.5e-6 l=880e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -600 -300 0 0 {name=R1 w=0.5e-6 l=900e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N -600 -420 -600 -330 {}
 N -600 -270 -600 -200 {}
 N -600 -200 -600 30 {}
 T {upper leg, 1 uA at 3.3 V} -590 -395 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -600 60 0 0 {name=R2 w=0.5e-6 l=160e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -600 60 0 0 {name=R2 w=0.5e-6 l=140e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N -600 90 -600 260 {}
-T {lower leg, 2/13 of VDD} -590 130 0 0 0.2 0.2 {}
+T {lower leg, 0.135 of VDD: 0.49 V at 3.6 V} -590 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -520 -90 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 N -600 -120 -520 -120 {}
 N -520 -60 -520 260 {}
