@@ -263,9 +263,10 @@ def trip_noise(folder, log):
     if corner is None:
         raise SimulationError("noise: the comparator's response never falls 3 dB below its DC gain")
     resistors = {}
-    for kind, pattern in (("rhigh", r"xdivider\.x?r[tbhl]"), ("rppd", r"xfilters\.x?rlp")):
+    # The kit's resistors hold one device named nr1; extraction renames the instances above it.
+    for kind, cell in (("rhigh", "xdivider"), ("rppd", "xfilters")):
         contributions = [float(value) for value in
-                         re.findall(rf"(?im)^onoise_total_\S*{pattern}\S*\s*=\s*({spice.NUMBER})", log)]
+                         re.findall(rf"(?im)^onoise_total_\S*{cell}\.\S*\.nr1\s*=\s*({spice.NUMBER})", log)]
         resistors[kind] = max(contributions, default=0.0)
     return {"noise_uv": 1e6 * math.sqrt(power) / gain[0], "bandwidth_mhz": corner / 1e6, "resistors": resistors}
 

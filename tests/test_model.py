@@ -123,3 +123,41 @@ def test_bench_outside_signoff_raises(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(spice.SimulationError, match="SIGNOFF_DIR"):
         bench.environment()
+
+
+# TRIP NOISE
+def noise_folder(tmp_path, log_case):
+    shutil.copy(CASES / "noise" / "noise.txt", tmp_path / "noise.txt")
+    return tmp_path, (CASES / "noise" / log_case).read_text()
+
+
+def test_noise_integrates_up_to_the_last_point_and_refers_by_the_dc_gain(tmp_path):
+    folder, log = noise_folder(tmp_path, "schematic.txt")
+    noise = bench.trip_noise(folder, log)
+    expected = 1e6 * (2e-6 ** 2 * (1e7 - 1e3)) ** 0.5 / 100
+    assert noise["noise_uv"] == pytest.approx(expected, rel=1e-9)
+    assert noise["bandwidth_mhz"] == pytest.approx(10)
+
+
+def test_noise_finds_resistors_by_their_kit_device_in_an_extraction(tmp_path):
+    folder, log = noise_folder(tmp_path, "extracted.txt")
+    assert bench.trip_noise(folder, log)["resistors"] == {"rhigh": 3e-6, "rppd": 5e-7}
+
+
+def test_noise_finds_resistors_in_the_schematic_and_skips_transistors(tmp_path):
+    folder, log = noise_folder(tmp_path, "schematic.txt")
+    assert bench.trip_noise(folder, log)["resistors"] == {"rhigh": 1e-6, "rppd": 6e-7}
+
+
+def test_noise_without_resistor_lines_reads_zero(tmp_path):
+    folder, log = noise_folder(tmp_path, "no_resistors.txt")
+    assert bench.trip_noise(folder, log)["resistors"] == {"rhigh": 0.0, "rppd": 0.0}
+
+
+def test_noise_refuses_a_klu_run_and_a_missing_table(tmp_path):
+    folder, log = noise_folder(tmp_path, "klu.txt")
+    with pytest.raises(spice.SimulationError):
+        bench.trip_noise(folder, log)
+    (tmp_path / "noise.txt").unlink()
+    with pytest.raises(spice.SimulationError):
+        bench.trip_noise(tmp_path, (CASES / "noise" / "schematic.txt").read_text())
