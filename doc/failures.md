@@ -13,6 +13,7 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **Loop out of range under 1 V peak CW (-22 mV at tt, -61 mV at ff_hot).** GATE rested near 0.3 V, so CTRL sat close to the replica mirror's saturation edge. The loop's DC gain was 19 at ff_hot, and under 1 V of CW CTRL fell to 0.15 V, where the mirror left saturation. We tried the bodies of the input and degeneration devices on VDD first (tt -2.1 mV, ff_hot -12.0 mV at 1 V), then a wider VBS diode (w=3u), which put GATE near 0.55 V and the loop gain at 117 at ff_hot but raised I R_S and cut the pin-referred gain from 2.6 to 1.6 at ff_hot. Fix: MD at w=4u puts GATE near 0.60 V at every corner, and MS widened to w=14u brings I R_S back to 0.12 V. The 1 V shift is now -0.8, +1.3 and +2.1 mV at tt, ss_cold and ff_hot (rf bench with vpk=1.0, schematic).
 - **Crossover stuck near 0.3 MHz when the CTRL capacitor was cut.** Below the gate filter's pole CTRL is loaded by C_G through R_G as well as by its own capacitor, so going from 1 pF to 0.45 pF on CTRL moved the crossover only from 0.27 to 0.33 MHz at ss_cold. Fix: 0.3 pF on CTRL, C_G cut from 1.5 to 0.8 pF and R_G raised from 50 to 150 kOhm, which keeps the second pole near 4 MHz. The reference loop at ss_cold crosses at 0.46 MHz with 64 degrees (loop bench). The GATE ripple under 1 V peak at 30 MHz rose to 60 to 111 mV peak to peak, since C_G is smaller.
 - **Preamp output wandering by 50 mV at the trip point under CW.** With BOR held and the pin at 1.10 V the comparator sat at its threshold. Each output edge kicked the shared VBP by up to 11 mV through the overlap and channel charge of the comparator's M1 and M6, which moved the preamp tails and the VBS generator, so the comparator flipped back about every 0.5 us. A bench with the comparator on its own ideal bias settled in 1.7 us. Fix: the comparator makes its own PMOS gate voltage from VBN with a local 1 uA mirror and 0.3 pF, so the kick stays inside the comparator.
+- **About 1,800 kit resistor warnings in every run of the extracted preamp.** The r3_cmc model behind rhigh prints "V(i1,c) voltage is greater than specified by vmax" for each of the 14 R_O segments, about 130 times each. The kit's model card leaves vmax at the model's default of 9.9e9 V, so the warning fires only on Newton iterates far from any real solution. A deck with `op`, `ac` and `tran` between markers shows every warning inside the operating-point search (source stepping, with gmin stepping turned off to make it repeatable), none in the AC or transient analyses that follow, and R_O at 0.70 V once the point converges (tap deck at tt, commit ea4307e). The warnings are harmless and the segments keep their body on VSS, as drawn.
 
 ## Divider
 
@@ -47,6 +48,7 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 
 - **NBOR good with a lost reference.** With VREF at 0 V, or floating behind 1 GOhm, NBOR reported a good rail with the pin at 1.0 V at every corner, because the preamp saw the tap above VREF. A floating VREF is lifted above 1 V by gate capacitance on the supply ramp and, with nothing to discharge it, takes 0.3 to 0.6 ms to leak down through the window between the tap and a check. Fix: the refcheck cell between por and output holds PGOOD low while VREF is below 2/13 of VDD, and a third-unit NMOS on VBN sinks 0.23 to 0.49 uA from VREF, so a floating VREF falls below the check within 0.2 to 0.7 us. The refcheck bench, run on the top level without the new cell, counts 4 wrong states at each corner (VREF at 0 V with the pin at 1.2 V and at 1.0 V, NBOR still high just after VREF returns with the pin at 1.0 V, and a released VREF with the pin at 1.2 V). With the cell it counts none.
 - **NBOR rose for 0.22 us when VREF returned.** In the first cut of the check, the pass followed VREF within 140 ns. With the pin at 1.0 V and VREF stepping from 0 V back to 0.600 V, the comparator took 360 ns to report the bad rail, and the output cell's rise delay was already charged by the long false 'good', so NBOR rose as soon as PGOOD did (tt, schematic). Fix: a quarter-unit PMOS on VBP charges 0.18 pF before the pass reaches the PGOOD gate, which waits 0.8 to 2.1 us over the corners and crossings, and a failing check clears the capacitor at once.
+- **A 0.600 V reference kept only 42 mV above the check at 3 sigma.** The level was 2/13 of VDD, so it reached 0.554 V at 3.6 V and ff_hot, and 0.540 to 0.558 V over 30 mismatch samples there. The transient reflevel bench also read the level about 5 mV low, because VREF fell faster than the check's pass filter. Fix: the lower leg went from 160 to 140 um of rhigh, so the level is 0.135 of VDD (0.40 V at 3.0 V, 0.49 V at 3.6 V), and the reflevel bench now reads it by DC sweeps at 3.0 V, the corner's supply and 3.6 V. Over 30 samples a corner the highest level is at most 0.504 V at 3 sigma (ff_hot, schematic, commit ea4307e), and the refcheck bench still counts no wrong state at the three corners. A floating VREF now takes 0.28 to 0.97 us to fall below the check (refpass bench), against 0.16 to 0.71 us before.
 
 ## Testbenches
 
