@@ -13,7 +13,7 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **Loop out of range under 1 V peak CW (-22 mV at tt, -61 mV at ff_hot).** GATE rested near 0.3 V, so CTRL sat close to the replica mirror's saturation edge. The loop's DC gain was 19 at ff_hot, and under 1 V of CW CTRL fell to 0.15 V, where the mirror left saturation. We tried the bodies of the input and degeneration devices on VDD first (tt -2.1 mV, ff_hot -12.0 mV at 1 V), then a wider VBS diode (w=3u), which put GATE near 0.55 V and the loop gain at 117 at ff_hot but raised I R_S and cut the pin-referred gain from 2.6 to 1.6 at ff_hot. Fix: MD at w=4u puts GATE near 0.60 V at every corner, and MS widened to w=14u brings I R_S back to 0.12 V. The 1 V shift is now -0.8, +1.3 and +2.1 mV at tt, ss_cold and ff_hot (rf bench with vpk=1.0, schematic).
 - **Crossover stuck near 0.3 MHz when the CTRL capacitor was cut.** Below the gate filter's pole CTRL is loaded by C_G through R_G as well as by its own capacitor, so going from 1 pF to 0.45 pF on CTRL moved the crossover only from 0.27 to 0.33 MHz at ss_cold. Fix: 0.3 pF on CTRL, C_G cut from 1.5 to 0.8 pF and R_G raised from 50 to 150 kOhm, which keeps the second pole near 4 MHz. The reference loop at ss_cold crosses at 0.46 MHz with 64 degrees (loop bench). The GATE ripple under 1 V peak at 30 MHz rose to 60 to 111 mV peak to peak, since C_G is smaller.
 - **Preamp output wandering by 50 mV at the trip point under CW.** With BOR held and the pin at 1.10 V the comparator sat at its threshold. Each output edge kicked the shared VBP by up to 11 mV through the overlap and channel charge of the comparator's M1 and M6, which moved the preamp tails and the VBS generator, so the comparator flipped back about every 0.5 us. A bench with the comparator on its own ideal bias settled in 1.7 us. Fix: the comparator makes its own PMOS gate voltage from VBN with a local 1 uA mirror and 0.3 pF, so the kick stays inside the comparator.
-- **About 1,800 kit resistor warnings in every run of the extracted preamp.** The r3_cmc model behind rhigh prints "V(i1,c) voltage is greater than specified by vmax" for each of the 14 R_O segments, about 130 times each. The kit's model card leaves vmax at the model's default of 9.9e9 V, so the warning fires only on Newton iterates far from any real solution. A deck with `op`, `ac` and `tran` between markers shows every warning inside the operating-point search (source stepping, with gmin stepping turned off to make it repeatable), none in the AC or transient analyses that follow, and R_O at 0.70 V once the point converges (tap deck at tt, commit ea4307e). The warnings are harmless and the segments keep their body on VSS, as drawn.
+- **About 1,800 kit resistor warnings in every run of the extracted preamp.** The r3_cmc model behind rhigh prints "V(i1,c) voltage is greater than specified by vmax" for each of the 14 R_O segments, about 130 times each. The kit's model card leaves vmax at the model's default of 9.9e9 V, so the warning fires only on Newton iterates far from any real solution. A deck with `op`, `ac` and `tran uic` between markers shows every warning inside an operating-point search (the op's gmin stepping and the one that the AC analysis starts with, 1,842 each), none in the transient, and R_O at 0.70 V once the point converges (tap deck at tt, commit ea4307e). The warnings are harmless and the segments keep their body on VSS, as drawn.
 
 ## Divider
 
