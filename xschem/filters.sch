@@ -8,57 +8,37 @@ T {INPUT LOW-PASSES} 40 -480 0 0 0.3 0.3 {}
 T {GATE FILTERS} 1280 -480 0 0 0.3 0.3 {}
 T {200k, light load on the tap} 180 -330 0 1 0.15 0.15 {}
 T {0.35 pF plus the M2P gate, 100 ns} 180 -230 0 1 0.15 0.15 {}
-T {wire load} 325 -160 0 0 0.15 0.15 {}
 T {equal to the tap side} 800 -230 0 1 0.15 0.15 {}
-T {wire load} 945 -160 0 0 0.15 0.15 {}
 T {150k, second pole near 4 MHz} 1420 -330 0 1 0.15 0.15 {}
 T {0.8 pF, most of the loop capacitance} 1420 -230 0 1 0.15 0.15 {}
-T {wire load} 1565 -160 0 0 0.15 0.15 {}
-T {wire load} 2185 -160 0 0 0.15 0.15 {}
 N 100 -380 200 -380 {lab=INP}
 N 200 -380 200 -350 {lab=INP}
 N 200 -290 200 -260 {lab=INP_LP}
 N 200 -260 200 -230 {lab=INP_LP}
-N 200 -260 310 -260 {lab=INP_LP}
-N 310 -260 310 -230 {lab=INP_LP}
-N 310 -260 400 -260 {lab=INP_LP}
+N 200 -260 400 -260 {lab=INP_LP}
 N 200 -170 200 -100 {lab=VSS}
-N 310 -170 310 -100 {lab=VSS}
 N 720 -380 820 -380 {lab=INN}
 N 820 -380 820 -350 {lab=INN}
 N 820 -290 820 -260 {lab=INN_LP}
 N 820 -260 820 -230 {lab=INN_LP}
-N 820 -260 930 -260 {lab=INN_LP}
-N 930 -260 930 -230 {lab=INN_LP}
-N 930 -260 1020 -260 {lab=INN_LP}
+N 820 -260 1020 -260 {lab=INN_LP}
 N 820 -170 820 -100 {lab=VSS}
-N 930 -170 930 -100 {lab=VSS}
 N 1340 -380 1440 -380 {lab=CTRLP}
 N 1440 -380 1440 -350 {lab=CTRLP}
 N 1440 -290 1440 -260 {lab=GATEP}
 N 1440 -260 1440 -230 {lab=GATEP}
-N 1440 -260 1550 -260 {lab=GATEP}
-N 1550 -260 1550 -230 {lab=GATEP}
-N 1550 -260 1640 -260 {lab=GATEP}
+N 1440 -260 1640 -260 {lab=GATEP}
 N 1440 -170 1440 -100 {lab=VSS}
-N 1550 -170 1550 -100 {lab=VSS}
 N 1960 -380 2060 -380 {lab=CTRLN}
 N 2060 -380 2060 -350 {lab=CTRLN}
 N 2060 -290 2060 -260 {lab=GATEN}
 N 2060 -260 2060 -230 {lab=GATEN}
-N 2060 -260 2170 -260 {lab=GATEN}
-N 2170 -260 2170 -230 {lab=GATEN}
-N 2170 -260 2260 -260 {lab=GATEN}
+N 2060 -260 2260 -260 {lab=GATEN}
 N 2060 -170 2060 -100 {lab=VSS}
-N 2170 -170 2170 -100 {lab=VSS}
 N 80 -100 200 -100 {lab=VSS}
-N 200 -100 310 -100 {lab=VSS}
-N 310 -100 820 -100 {lab=VSS}
-N 820 -100 930 -100 {lab=VSS}
-N 930 -100 1440 -100 {lab=VSS}
-N 1440 -100 1550 -100 {lab=VSS}
-N 1550 -100 2060 -100 {lab=VSS}
-N 2060 -100 2170 -100 {lab=VSS}
+N 200 -100 820 -100 {lab=VSS}
+N 820 -100 1440 -100 {lab=VSS}
+N 1440 -100 2060 -100 {lab=VSS}
 C {ipin.sym} 100 -380 0 0 {name=p1 lab=INP}
 C {ipin.sym} 720 -380 0 0 {name=p2 lab=INN}
 C {opin.sym} 400 -260 0 0 {name=p3 lab=INP_LP}
@@ -76,7 +56,3 @@ C {sg13g2_pr/rppd.sym} 1440 -320 0 0 {name=RGP w=0.5e-6 l=290e-6 model=rppd body
 C {sg13g2_pr/cap_cmim.sym} 1440 -200 0 0 {name=CGP model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2060 -320 0 0 {name=RGN w=0.5e-6 l=290e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 2060 -200 0 0 {name=CGN model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 310 -200 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 930 -200 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1550 -200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2170 -200 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
