@@ -27,7 +27,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc | kit
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
-gds: build/gds/preamp.gds
+gds: build/gds/preamp.gds build/gds/divider.gds
 
 # Magic writes rhigh without EXTBlock and nSD, so fix_rhigh.py adds them to the raw GDS
 build/gds/%.gds: layout/%.tcl layout/fix_rhigh.py | kit

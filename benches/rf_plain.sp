@@ -1,6 +1,8 @@
 * rf_plain: the rf bench with the replica loops opened and both degeneration gates at VBS
 
 xdivider vmon tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 bor kick 0 divider
+* estimated tap line from the divider to the filters and preamp, until the macro is drawn and extracted
+xtapline tap4 0 cparasitic C=30f
 xfilters tap4 vref inp_lp inn_lp ctrlp ctrln gatep gaten 0 filters
 xpreamp vdd 0 tap4 vref inp_lp inn_lp outp outn ctrlp vbs ctrln vbs vbs vbp preamp
 xcomparator vdd 0 outn outp good vbp vbn comparator

@@ -19,10 +19,17 @@ rkick vdd kick 2k
 
 * DIVIDER AND ITS LOADS
 xdivider vmon tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 bor kick 0 divider
+* estimated tap line from the divider to the filters and preamp, until the macro is drawn and extracted
+xtapline tap4 0 cparasitic C=30f
 xfilters tap4 vref inp_lp inn_lp ctrlp ctrln gatep gaten 0 filters
 xpreamp vdd 0 tap4 vref inp_lp inn_lp outp outn ctrlp gatep ctrln gaten vbs vbp preamp
 xcomparator vdd 0 outn outp good vbp vbn comparator
 cgood good 0 20f
+* In signoff/divider.toml these leaves come from their netlists; in signoff/reuvmon.toml signoff supplies its own.
+.include ../build/netlist/filters.spice
+.include ../build/netlist/preamp.spice
+.include ../build/netlist/comparator.spice
+.include ../build/netlist/bias.spice
 
 * Batch ngspice measures only the last of several analyses, so the operating point
 * and the sweep run from a control block.

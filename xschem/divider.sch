@@ -4,18 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {R_T, 29 units, 109k with the upper ladder} 0 -1240 0 0 0.3 0.3 {}
+T {R_T, 29 units, 109k with the upper ladder: TAP4 at 6/11 of VMON, 0.600 V at 1.10 V} 0 -1240 0 0 0.3 0.3 {}
 T {one rhigh unit everywhere (w=3u l=7.7u, 3.64k), so every leg tracks} 0 -1210 0 0 0.3 0.3 {}
 T {trim ladder, four units in parallel a step, 7.5 mV at the pin} 0 -660 0 0 0.3 0.3 {}
-T {R_B, 33 units, 124k with the lower ladder} 0 280 0 0 0.3 0.3 {}
+T {R_B, 33 units, 124k with the lower ladder, 131k with R_H: the 6/11 ratio with M_H off} 0 280 0 0 0.3 0.3 {}
 T {R_H, two units, 29 mV hysteresis} -280 660 0 1 0.3 0.3 {}
-T {M_H, wide, 120 to 170 Ohm on} -550 940 0 1 0.3 0.3 {}
-T {C_T, near 4 pF, bottom plate on VMON} 2540 -760 0 0 0.3 0.3 {}
-T {C_B, leaves 0.4p for the preamp and low-pass} 2480 10 0 1 0.3 0.3 {}
-T {TAP4 route} 2665 10 0 0 0.3 0.3 {}
+T {M_H, 10u wide, 120 to 170 Ohm on: 2 % of R_H, under 1 mV on the rising trip} -550 940 0 1 0.3 0.3 {}
+T {C_T, near 4 pF, bottom plate on VMON: the tap's other loads (0.3 to 0.5 pF) stay a small, tracked share} 2540 -760 0 0 0.3 0.3 {}
+T {C_B, bottom plate on VSS: R_T C_T = (R_B + R_H)(C_B + C_in + C_wire), set on the tap bench to 100 % at 100 MHz (tt)
+with the extracted divider (tap and ladder wiring, MIM fringe) and the 30 fF tap line estimate} 2480 10 0 1 0.3 0.3 {}
 T {C_K, 34 fF, moves the tap by the hysteresis step} 2940 -80 0 0 0.3 0.3 {}
 T {R_K, 200k, gives the kick loop a 7 ns pole} 2940 80 0 0 0.3 0.3 {}
-T {VMON route} -135 -1000 0 1 0.3 0.3 {}
 N 0 -970 0 -950 {lab=#net1}
 N 0 -950 130 -950 {lab=#net1}
 N 130 -970 130 -950 {lab=#net1}
@@ -323,17 +322,13 @@ N 2500 -160 2650 -160 {lab=TAP4}
 N 2650 -160 2900 -160 {lab=TAP4}
 N 2500 -160 2500 -90 {lab=TAP4}
 N 2500 -30 2500 1000 {lab=VSS}
-N 2650 -160 2650 -90 {lab=TAP4}
-N 2650 -30 2650 1000 {lab=VSS}
 N 2900 -160 2900 -90 {lab=TAP4}
 N 2900 -30 2900 20 {lab=kick_rc}
 N 2900 20 2900 70 {lab=kick_rc}
 N 2900 130 3060 130 {lab=KICK}
-N -120 -1100 -120 -1070 {lab=VMON}
 N -640 1000 -520 1000 {lab=VSS}
 N -520 1000 -240 1000 {lab=VSS}
 N -240 1000 2500 1000 {lab=VSS}
-N 2500 1000 2650 1000 {lab=VSS}
 C {ipin.sym} -200 -1100 0 0 {name=p1 lab=VMON}
 C {opin.sym} 600 -560 0 0 {name=p2 lab=TAP0}
 C {opin.sym} 600 -460 0 0 {name=p3 lab=TAP1}
@@ -445,13 +440,10 @@ C {sg13g2_pr/rhigh.sym} -240 770 0 0 {name=RH1 w=3e-6 l=7.7e-6 model=rhigh body=
 C {sg13g2_pr/rhigh.sym} -240 870 0 0 {name=RH2 w=3e-6 l=7.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -500 870 0 1 {name=MH l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2500 -700 2 0 {name=CT model=cap_cmim w=51.5e-6 l=51.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2500 -60 0 0 {name=CB model=cap_cmim w=42.5e-6 l=42.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 -60 0 0 {name=CB model=cap_cmim w=41.8e-6 l=41.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2900 -60 0 1 {name=CK model=cap_cmim w=4.72e-6 l=4.72e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2900 100 0 1 {name=RK w=0.5e-6 l=68e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 2650 -60 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -120 -1040 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
 C {lab_wire.sym} -240 820 0 0 {name=l1 lab=hold}
 C {lab_pin.sym} -520 870 0 0 {name=l2 lab=VSS}
 C {lab_wire.sym} -380 710 0 0 {name=l3 lab=NH}
 C {lab_wire.sym} 2900 20 0 1 {name=l4 lab=kick_rc}
-C {lab_pin.sym} -120 -1010 0 0 {name=l5 lab=VSS}
