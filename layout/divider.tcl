@@ -415,12 +415,15 @@ foreach x [list $x_ck $x_kick] {
 }
 via_stack metal2 metal5 $x_ck [expr {$y_rk_pad + 1.2}]
 rect metal5 [expr {$x_ck - 0.6}] [expr {$y_rk_pad + 0.6}] [expr {$x_ck + 0.6}] [expr {$y_ck - [plate CK] + 0.6}]
-via metal2 via2 metal3 $x_kick [expr {$y_rk_pad + 1.2}]
+# the far end of R_K is KICK, on a metal3 tab
+set y_kick [expr {$y_rk_pad + 1.2}]
+via metal2 via2 metal3 $x_kick $y_kick
+rect metal3 $x_kick [expr {$y_kick - 0.2}] [expr {$x_kick + 1.6}] [expr {$y_kick + 0.2}]
 
 # PORTS
 set port_place [dict create \
     VMON [list metal3 $x_right $y_vmon] BOR [list metal2 $x_mh [expr {$y_nh + $half_w + 1.7}]] \
-    KICK [list metal3 $x_kick [expr {$y_rk_pad + 1.2}]] VSS [list metal1 $x_right [expr {$y_vss + 2.0}]]]
+    KICK [list metal3 [expr {$x_kick + 1.2}] $y_kick] VSS [list metal1 $x_right [expr {$y_vss + 2.0}]]]
 dict for {key cols} $ladder_straps {
     lassign $key row side net
     if {![dict exists $port_place $net]} {
