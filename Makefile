@@ -30,7 +30,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 gds: build/gds/preamp.gds build/gds/divider.gds build/gds/filters.gds
 
 # Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so fix_rhigh.py adds them to the raw GDS
-build/gds/%.gds: layout/%.tcl layout/fix_rhigh.py | kit
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/fix_rhigh.py | kit
 	@mkdir -p $(@D)
 	rm -f $@ $@.raw
 	GDS_OUT=$@.raw $(MAGIC) $< </dev/null >$(@D)/$*.magic.log 2>&1 || { tail -20 $(@D)/$*.magic.log; exit 1; }

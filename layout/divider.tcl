@@ -37,28 +37,8 @@ set size [dict create CT {w 51.5 l 51.5} CB {w 41.8 l 41.8} CK {w 4.72 l 4.72} M
 set ports {VMON TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 BOR KICK VSS}
 
 # DRAWING HELPERS
-proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-proc via {lower cut upper x y} {
-    square $lower $x $y 0.2
-    square $upper $x $y 0.2
-    square $cut $x $y 0.1
-}
-
-proc via_stack {from to x y} {
-    set levels {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
-    for {set i [lsearch $levels $from]} {$i < [lsearch $levels $to]} {incr i 2} {
-        via [lindex $levels $i] [lindex $levels [expr {$i + 1}]] [lindex $levels [expr {$i + 2}]] $x $y
-    }
-}
+set top_cell divider
+source [file join [file dirname [info script]] draw.tcl]
 
 # metal3 up to TopMetal1
 proc top_stack {x y} {
@@ -66,22 +46,6 @@ proc top_stack {x y} {
     square metal5 $x $y 0.6
     square via5 $x $y 0.31
     square metal6 $x $y 0.9
-}
-
-# The kit's generators draw at the origin of the cell being edited, so each size is drawn once in a cell of
-# its own and placed as an instance centred on (x, y).
-proc place {generator parameters x y} {
-    global made
-    set name [string map {. p} "${generator}_[join [dict values $parameters] _]"]
-    if {![info exists made($name)]} {
-        load $name -quiet
-        box values 0 0 0 0
-        sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
-        load divider -quiet
-        set made($name) 1
-    }
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $name child 0 0
 }
 
 proc tap_strip {xa ya xb yb} {

@@ -21,46 +21,8 @@ set cap_gap 3.5         ;# resistor body ends to the top edge of the bottom plat
 set ports {INP INN INP_LP INN_LP CTRLP CTRLN GATEP GATEN VSS}
 
 # DRAWING HELPERS
-proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-proc via {lower cut upper x y} {
-    square $lower $x $y 0.2
-    square $upper $x $y 0.2
-    square $cut $x $y 0.1
-}
-
-proc via_stack {from to x y} {
-    set levels {metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5}
-    set first [lsearch $levels $from]
-    set last [lsearch $levels $to]
-    for {set i $first} {$i < $last} {incr i 2} {
-        via [lindex $levels $i] [lindex $levels [expr {$i + 1}]] [lindex $levels [expr {$i + 2}]] $x $y
-    }
-}
-
-# The kit's generators draw at the origin of the cell being edited, so each size is drawn once in a
-# cell of its own and placed as an instance centred on (x, y).
-proc place {generator parameters x y} {
-    global made
-    set name [string map {. p} "${generator}_[join [dict values $parameters] _]"]
-    if {![info exists made($name)]} {
-        load $name -quiet
-        box values 0 0 0 0
-        sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
-        load filters -quiet
-        set made($name) 1
-    }
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $name child 0 0
-}
+set top_cell filters
+source [file join [file dirname [info script]] draw.tcl]
 
 load filters -quiet
 tech unlock *

@@ -41,31 +41,8 @@ set margin 1.2          ;# device edge to the nearest track
 set ports {VDD VSS INP INN INP_LP INN_LP OUTP OUTN CTRLP GATEP CTRLN GATEN VBS VBP}
 
 # DRAWING HELPERS
-proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
-
-# one via, with pads large enough for the minimum metal area
-proc via {lower cut upper x y} {
-    square $lower $x $y 0.2
-    square $upper $x $y 0.2
-    square $cut $x $y 0.1
-}
-
-proc via_stack {from to x y} {
-    set levels {metal1 via1 metal2 via2 metal3 via3 metal4}
-    set first [lsearch $levels $from]
-    set last [lsearch $levels $to]
-    for {set i $first} {$i < $last} {incr i 2} {
-        via [lindex $levels $i] [lindex $levels [expr {$i + 1}]] [lindex $levels [expr {$i + 2}]] $x $y
-    }
-}
+set top_cell preamp
+source [file join [file dirname [info script]] draw.tcl]
 
 # common-centroid order: mirrored copies of the device list
 proc centroid {devices units} {
@@ -107,22 +84,6 @@ proc draw_unit {type name w l x y dirs override} {
         }
         lappend pins [list $net $dir $px $py]
     }
-}
-
-# The kit's generators draw at the origin of the cell being edited, so each size is drawn once in a
-# cell of its own and placed as an instance centred on (x, y).
-proc place {generator parameters x y} {
-    global made
-    set name [string map {. p} "${generator}_[join [dict values $parameters] _]"]
-    if {![info exists made($name)]} {
-        load $name -quiet
-        box values 0 0 0 0
-        sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
-        load preamp -quiet
-        set made($name) 1
-    }
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $name child 0 0
 }
 
 # units: list of {name w l}, placed left to right from x0, or centred on x = 0 when x0 is empty
