@@ -38,10 +38,15 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/fix_rhigh.py | kit
 	$(KLAYOUT) -rd source=$@.raw -rd target=$@ -r layout/fix_rhigh.py
 	rm -f $@.raw
 
-picture: doc/preamp_layout.png
+picture: doc/preamp_layout.png doc/divider_layout.png doc/filters_layout.png
 
-doc/preamp_layout.png: build/gds/preamp.gds layout/plot.py
-	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/plot.py
+# width and height in pixels, near each cell's aspect ratio
+PICTURE_SIZE_preamp := 1800 640
+PICTURE_SIZE_divider := 1200 820
+PICTURE_SIZE_filters := 1200 750
+
+doc/%_layout.png: build/gds/%.gds layout/plot.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd width=$(word 1,$(PICTURE_SIZE_$*)) -rd height=$(word 2,$(PICTURE_SIZE_$*)) -r layout/plot.py
 
 sim: netlists
 	signoff sim signoff/reuvmon.toml function --corner tt

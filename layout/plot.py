@@ -1,4 +1,5 @@
-# Generates doc/preamp_layout.png from the built GDS: klayout -zz -rd gds=GDS -rd png=PNG -r layout/plot.py
+# Generates a leaf's layout picture in doc/ from its built GDS:
+# klayout -zz -rd gds=GDS -rd png=PNG [-rd width=W -rd height=H] -r layout/plot.py
 import os
 import struct
 import zlib
@@ -7,6 +8,8 @@ import pya
 
 gds = globals().get("gds", "build/gds/preamp.gds")
 png = globals().get("png", "doc/preamp_layout.png")
+width = int(globals().get("width", 1800))
+height = int(globals().get("height", 640))
 props = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # DRAW
@@ -17,7 +20,7 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1800, 640)
+view.save_image(png, width, height)
 
 # TEXT CHUNKS
 # KLayout writes no text metadata, so the chunks go in just after the PNG header.
