@@ -19,6 +19,8 @@ T {A good TRIGGER must hold for about 0.7 us before it reaches the NOR, so a sho
 at a burst onset never reaches NBOR, BOR or KICK. A bad TRIGGER clears TIMER at once.} 900 -710 0 0 0.2 0.2 {}
 T {trigger node route} 815 -270 0 0 0.2 0.2 {}
 T {long and narrow, sets the delay} 1200 -490 0 0 0.2 0.2 {}
+T {Gate held on VSS, so no TRIGGER edge is coupled into TIMER.
+M24 overrides its 0.3 uA while TRIGGER is bad.} 1200 -560 0 0 0.2 0.2 {}
 T {resets TIMER in a few ns} 1200 -290 0 0 0.2 0.2 {}
 T {0.12 pF, 0.7 us, 1.1 us at the slowest crossing} 1355 -250 0 0 0.2 0.2 {}
 T {minimum inverter, sharp edge} 1660 -490 0 0 0.2 0.2 {}
@@ -52,7 +54,21 @@ T {small first stage, with M19} 1960 550 0 0 0.2 0.2 {}
 T {drives C_K, 35 fF} 2360 350 0 0 0.2 0.2 {}
 T {drives C_K, with M21} 2360 550 0 0 0.2 0.2 {}
 T {route to the divider} 2575 570 0 0 0.2 0.2 {}
-T {VBP is not used} 140 830 0 0 0.2 0.2 {}
+T {FAST POWER-DOWN} 2900 100 0 0 0.2 0.2 {}
+T {HELD keeps the supply of the moment through a fast fall. Once VDD is about
+a threshold under HELD, FALL rises and clears TIMER, so NBOR goes low
+before the logic runs out of supply. A slow fall is followed by HELD.} 2900 130 0 0 0.2 0.2 {}
+T {charges HELD on the ramp} 3040 300 0 0 0.2 0.2 {}
+T {weak, gate on VSS, HELD follows
+slow moves, about 3 us} 3240 300 0 0 0.2 0.2 {}
+T {0.6 pF, holds HELD through the fall} 3420 620 0 0 0.2 0.2 {}
+T {small, fires about 0.8 V
+under HELD, not on ripple} 3640 300 0 0 0.2 0.2 {}
+T {eighth unit} 3840 300 0 0 0.2 0.2 {}
+T {mirror for the sink} 3840 620 0 0 0.2 0.2 {}
+T {eighth unit, FALL low at rest} 3580 620 0 1 0.2 0.2 {}
+T {clears TIMER in a few ns} 4040 620 0 0 0.2 0.2 {}
+T {wells of M27, M28 and M29 on HELD} 2900 230 0 0 0.2 0.2 {}
 N 320 -640 320 -590 {lab=VDD}
 N 320 -530 320 -500 {lab=UPPER}
 N 320 -500 320 -470 {lab=UPPER}
@@ -90,7 +106,6 @@ N 1100 -640 1100 -510 {lab=VDD}
 N 1100 -450 1100 -380 {lab=TIMER}
 N 1100 -380 1100 -310 {lab=TIMER}
 N 1100 -250 1100 -100 {lab=VSS}
-N 1060 -480 1060 -380 {lab=TRIGGER}
 N 1060 -380 1060 -280 {lab=TRIGGER}
 N 1100 -380 1220 -380 {lab=TIMER}
 N 1220 -380 1340 -380 {lab=TIMER}
@@ -241,7 +256,7 @@ C {sg13g2_pr/cap_cpara.sym} 440 -200 0 0 {name=C7 model=cparasitic C=5f spicepre
 C {sg13g2_pr/cap_cpara.sym} 2700 -320 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1400 520 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2560 520 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -480 0 0 {name=M23 l=90u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -480 0 0 {name=M23 l=105u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -280 0 0 {name=M24 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1340 -320 0 0 {name=C8 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -480 0 0 {name=M25 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -291,3 +306,48 @@ C {lab_pin.sym} 2260 360 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 2260 560 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 100 200 0 0 {name=l44 lab=VDD}
 C {lab_pin.sym} 100 740 0 0 {name=l45 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3000 360 0 0 {name=M27 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 330 0 1 {name=l46 lab=VDD}
+C {lab_pin.sym} 3020 390 0 1 {name=l47 lab=HELD}
+C {lab_pin.sym} 2980 360 0 0 {name=l48 lab=HELD}
+C {lab_pin.sym} 3020 360 0 1 {name=l49 lab=HELD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 360 0 0 {name=M28 l=150u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 330 0 1 {name=l50 lab=VDD}
+C {lab_pin.sym} 3220 390 0 1 {name=l51 lab=HELD}
+C {lab_pin.sym} 3180 360 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 3220 360 0 1 {name=l53 lab=HELD}
+C {sg13g2_pr/cap_cmim.sym} 3400 560 0 0 {name=C9 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 530 0 1 {name=l54 lab=HELD}
+C {lab_pin.sym} 3400 590 0 1 {name=l55 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 360 0 0 {name=M29 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 330 0 1 {name=l56 lab=HELD}
+C {lab_pin.sym} 3620 390 0 1 {name=l57 lab=FALL}
+C {lab_pin.sym} 3580 360 0 0 {name=l58 lab=VDD}
+C {lab_pin.sym} 3620 360 0 1 {name=l59 lab=HELD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 360 0 0 {name=M30 l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 330 0 1 {name=l60 lab=VDD}
+C {lab_pin.sym} 3820 390 0 1 {name=l61 lab=SINK}
+C {lab_pin.sym} 3780 360 0 0 {name=l62 lab=VBP}
+C {lab_pin.sym} 3820 360 0 1 {name=l63 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 560 0 0 {name=M31 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 530 0 1 {name=l64 lab=SINK}
+C {lab_pin.sym} 3820 590 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 3780 560 0 0 {name=l66 lab=SINK}
+C {lab_pin.sym} 3820 560 0 1 {name=l67 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 560 0 0 {name=M32 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 530 0 1 {name=l68 lab=FALL}
+C {lab_pin.sym} 3620 590 0 1 {name=l69 lab=VSS}
+C {lab_pin.sym} 3580 560 0 0 {name=l70 lab=SINK}
+C {lab_pin.sym} 3620 560 0 1 {name=l71 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4000 560 0 0 {name=M33 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 530 0 1 {name=l72 lab=TIMER}
+C {lab_pin.sym} 4020 590 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 3980 560 0 0 {name=l74 lab=FALL}
+C {lab_pin.sym} 4020 560 0 1 {name=l75 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3500 560 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3500 530 0 1 {name=l76 lab=FALL}
+C {lab_pin.sym} 3500 590 0 1 {name=l77 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3900 560 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3900 530 0 1 {name=l78 lab=SINK}
+C {lab_pin.sym} 3900 590 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 1060 -480 0 0 {name=l80 lab=VSS}
