@@ -195,3 +195,49 @@ numbering follows on from the first review.
        shift at 100 MHz to the rf_plain transistors within 10 % at tt, which
        a model that predicts zero fails.
      - rf_lowpass_short fault on the band row, model_plain_pair row
+
+Review of the built design
+--------------------------
+
+The design with its preamp drawn was run against cases beyond the
+specification's rows, among them the work that the plan names next. Cases 17
+to 20 concern the I/O variant and are entered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - CASE15_TEXT
+   * - 16
+     - The reference check's level was 2/13 of VDD, 0.554 V at 3.6 V and
+       ff_hot and up to 0.558 V over 30 mismatch samples there, so a
+       0.600 V reference kept 42 mV at 3 sigma. The transient reflevel bench
+       read the level about 5 mV low, because VREF fell faster than the
+       check's pass filter.
+     - serious
+     - The level is 0.135 of VDD (0.40 V at 3.0 V, 0.49 V at 3.6 V). The
+       reflevel bench reads it by DC sweeps at 3.0 V, the corner's supply and
+       3.6 V, so the crossings of temperature and supply are inside every
+       run. Over 30 samples a corner the highest level is at most 0.504 V at
+       3 sigma.
+     - reflevel row (30 samples, 3 sigma, every corner); refcheck row
+   * - 21
+     - Trim moves only the resistive ratio, so a 0.2 % step takes the
+       100 MHz pass from 98.6 % to about 95.4 % at one end of the code, and
+       the drawn tap line to the filters and preamp (15 to 45 fF), which only
+       the macro extracts, takes it to about 95 %.
+     - minor
+     - The core divider is drawn and extracted, with C_B re-balanced for its
+       own tap wiring, and the tap line between the leaves is carried as a
+       30 fF estimate in the top level and in every deck that wires the
+       leaves by hand. The I/O divider is to be compensated to about 102 % at
+       mid-code.
+     - tap row on the extracted divider (divider and reuvmon
+       configurations); the I/O divider's row at codes -16, 0 and +15 and
+       the macro's tap row are not built yet and stand in the pending list
