@@ -72,8 +72,8 @@ rf-sweep: netlists gds
 # Outside CI: every bench once at the four crossing corners of runs/crossings.toml, one nominal sample each.
 CROSSINGS := build/crossings
 CROSS_CORNERS := ss_cold_bcs,ss_cold_3v6,ff_hot_3v0,ff_hot_3v0_wcs
-CROSS_BENCHES := trip rf tap step powerup loop startup idd function refcheck burst
-CROSS_SIM = signoff sim runs/crossings.toml $(b) --corner $(CROSS_CORNERS) -j 4 $(if $(filter trip,$(b)),--samples 0) --out $(CROSSINGS)/$(b)
+CROSS_BENCHES := trip rf tap step powerup loop startup idd function refcheck burst reflevel powerdown supplydip
+CROSS_SIM = signoff sim runs/crossings.toml $(b) --corner $(CROSS_CORNERS) -j 4 $(if $(filter trip reflevel,$(b)),--samples 0) --out $(CROSSINGS)/$(b)
 
 crossings: COMMIT := $(shell git describe --always --dirty)
 crossings: netlists gds

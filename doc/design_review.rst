@@ -213,7 +213,20 @@ to 20 concern the I/O variant and are entered with it.
      - Fix
      - Covered by
    * - 15
-     - CASE15_TEXT
+     - Supply falling from its corner value to 0 V in 1 or 2 us, pin at
+       1.2 V: NBOR followed VDD down and went under 0.4 V only with VDD at
+       0.03 to 0.32 V, because the por cell's level node is discharged by a
+       weak sink while the bias collapses. A 5 us fall passed.
+     - serious
+     - The output cell holds the supply of the moment on a 0.6 pF capacitor
+       (HELD), which follows slow moves of VDD through a long PMOS. Once VDD
+       is 0.7 to 1 V under HELD, a small PMOS with its gate on VDD raises
+       FALL and clears the rise-delay node, so NBOR falls while the logic
+       still has supply. For 1 us and 3.3 us falls NBOR goes under 0.4 V at
+       VDD 2.27 V (tt), 1.87 to 1.89 V (ss_cold) and 2.67 to 2.68 V
+       (ff_hot). A 100 ns step from 3.6 V to 3.0 V does not fire it.
+     - powerdown row (1 us and 3.3 us falls, every corner); supplydip row
+       (step to 3.0 V and 1 MHz ripple, every corner)
    * - 16
      - The reference check's level was 2/13 of VDD, 0.554 V at 3.6 V and
        ff_hot and up to 0.558 V over 30 mismatch samples there, so a

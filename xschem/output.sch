@@ -62,14 +62,14 @@ T {charges HELD on the ramp} 3040 300 0 0 0.2 0.2 {}
 T {weak, gate on VSS, HELD follows
 slow moves with about 3.5 us} 3240 300 0 0 0.2 0.2 {}
 T {0.6 pF, holds HELD through the fall} 3420 620 0 0 0.2 0.2 {}
-T {small, FALL rises only with VDD
-0.7 to 1 V under HELD} 3640 300 0 0 0.2 0.2 {}
+T {small, FALL rises once VDD is 0.9 to 1.1 V
+under its value before a 1 us fall} 3640 300 0 0 0.2 0.2 {}
 T {eighth unit} 3840 300 0 0 0.2 0.2 {}
 T {mirror for the sink} 3840 620 0 0 0.2 0.2 {}
 T {eighth unit, FALL low at rest} 3580 620 0 1 0.2 0.2 {}
 T {clears TIMER in a few ns} 4040 620 0 0 0.2 0.2 {}
-T {The wells of M27, M28 and M29 must sit on HELD. A well on VDD would clamp HELD
-to a diode above the falling supply, too little to turn M29 on at ss_cold.} 2900 220 0 0 0.2 0.2 {}
+T {The wells of M27, M28 and M29 sit on HELD. With them on VDD, M29's forward body bias
+fires FALL at VDD 2.97 V on a 1 us fall from 3.6 V at ff_hot, inside the supply range.} 2900 220 0 0 0.2 0.2 {}
 N 320 -640 320 -590 {lab=VDD}
 N 320 -530 320 -500 {lab=UPPER}
 N 320 -500 320 -470 {lab=UPPER}
