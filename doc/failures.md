@@ -44,6 +44,12 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **NBOR released 1.57 us after the rail recovered at a crossing.** At fast devices, 125 C, 3.0 V and weak passives, the comparator reported a good rail 0.23 us after the pin returned from 1.0 to 1.2 V, and the rise delay took another 1.57 us, so the function bench, which expects NBOR high 1.5 us after the return, counted one wrong state (`make crossings`, commit 1722e08). The long charging PMOS loses current at low supply and high temperature, and the weak-corner MIM adds capacitance. Fix: the timing capacitor went from 11 x 11 um to 9 x 9 um (0.12 pF), and the delay now reads 0.72 us at tt, 0.75 us at ss_cold and 1.11 us at that crossing. The function bench then counts no wrong state at that crossing and at the three corners, and the burst bench none at the corners and the crossings.
 - **More trip samples stopped once the rise delay was added.** On a branch whose comparator still took the shared VBP, 9 of 62 mismatch samples at tt and ff_hot stopped with 'timestep too small' with the l=90u charging device, and a device of l=30u into 0.66 pF gave the same delay with 2 stops in 60. With the local comparator mirror every sample runs with l=90u (90 in CI and 300 at tt, commit 92ccd56), so the design keeps l=90u and the 0.18 pF capacitor, a quarter of the other's area.
 
+## Power-down
+
+- **NBOR followed a fast supply fall.** With the supply falling from its corner value to 0 V in 1 or 2 us and the pin at 1.2 V, NBOR went under 0.4 V only with VDD at 0.03 to 0.32 V, because the por cell's level node is discharged by a weak sink while the bias collapses. A 5 us fall passed. Fix: the output cell holds the supply of the moment on a 0.6 pF MIM (HELD), which a long PMOS lets follow slow moves, and a small PMOS with its gate on VDD raises FALL once VDD is about a volt under HELD, which clears the rise-delay node and so NBOR. On 1 us and 3.3 us falls NBOR now goes under 0.4 V at VDD 2.27 V (tt), 1.87 to 1.89 V (ss_cold) and 2.67 to 2.68 V (ff_hot), and a 100 ns step from 3.6 V to 3.0 V and 0.1 V of 1 MHz ripple do not fire the path (powerdown and supplydip benches, `signoff sim` on commit 1a3fdf6, schematic output cell).
+- **The held-supply devices fired inside the supply range with their wells on VDD.** With the n-wells of the three PMOS on HELD moved to VDD, the forward body bias on the sensing PMOS fires FALL at VDD 2.97 V on a 1 us fall from 3.6 V at ff_hot (2.26 V from 3.0 V at ss_cold), which leaves no margin to a supply that steps to 3.0 V (powerdown deck from `signoff sim` on commit 1a3fdf6, run again with the three body terminals on VDD). With the wells on HELD it fires at 2.67 V there, so the wells stay on HELD.
+- **The rise-delay node was kicked past the rails.** The long PMOS that charges TIMER had its gate on TRIGGER, so every TRIGGER edge coupled through its 27 um2 of gate into TIMER. The review of the built design read TIMER at VDD + 0.35 V for about 2 ns and at -0.30 V for about 75 ns at ff_hot, where the junctions clamped it. Fix: its gate went to VSS and its length from 90 to 105 um, and the reset NMOS overrides its 0.3 uA while TRIGGER is bad. Over the function sequence TIMER now stays between -14 mV and VDD + 2 mV at the three corners, and the rise delay reads 0.70, 0.73 and 0.75 us at tt, ss_cold and ff_hot (function decks from `signoff sim` on commit 1a3fdf6, run again with these measures added).
+
 ## Reference check
 
 - **NBOR good with a lost reference.** With VREF at 0 V, or floating behind 1 GOhm, NBOR reported a good rail with the pin at 1.0 V at every corner, because the preamp saw the tap above VREF. A floating VREF is lifted above 1 V by gate capacitance on the supply ramp and, with nothing to discharge it, takes 0.3 to 0.6 ms to leak down through the window between the tap and a check. Fix: the refcheck cell between por and output holds PGOOD low while VREF is below 2/13 of VDD, and a third-unit NMOS on VBN sinks 0.23 to 0.49 uA from VREF, so a floating VREF falls below the check within 0.2 to 0.7 us. The refcheck bench, run on the top level without the new cell, counts 4 wrong states at each corner (VREF at 0 V with the pin at 1.2 V and at 1.0 V, NBOR still high just after VREF returns with the pin at 1.0 V, and a released VREF with the pin at 1.2 V). With the cell it counts none.
