@@ -186,12 +186,14 @@ numbering follows on from the first review.
        would not catch it. The agreement row at tt compares two figures near
        +0.25 mV, so a model that predicts zero passes it.
      - serious
-     - The planted model fault draws both R_LP at a hundredth of their
-       length, so the reference-side replica inputs see the RF. On the final
-       loops it reads -13.1, -17.5 and -9.1 mV worst-case (model, tt,
-       ss_cold, ff_hot), so the band row fails at ss_cold only, by 2.5 mV,
-       far less than the -47 mV that the review simulated on the circuit of
-       the plan, before the loops were retuned. A project row holds the model's plain-pair
+     - The planted model fault draws both R_LP far too short (a hundredth
+       of their length on the schematic, 6.5 um of 390 um since the filters
+       are drawn), so the reference-side replica inputs see the RF. On the
+       final loops and the drawn filters it reads -14.1, -17.9 and -10.2 mV
+       worst-case (model, tt, ss_cold, ff_hot, commit f80c3f1), so the band
+       row fails at ss_cold only, by 2.9 mV, far less than the -47 mV that
+       the review simulated on the circuit of the plan, before the loops
+       were retuned. A project row holds the model's plain-pair
        shift at 100 MHz to the rf_plain transistors within 10 % at tt, which
        a model that predicts zero fails.
      - rf_lowpass_short fault on the band row, model_plain_pair row
@@ -224,7 +226,8 @@ to 20 concern the I/O variant and are entered with it.
        FALL and clears the rise-delay node, so NBOR falls while the logic
        still has supply. For 1 us and 3.3 us falls NBOR goes under 0.4 V at
        VDD 2.27 V (tt), 1.87 to 1.89 V (ss_cold) and 2.67 to 2.68 V
-       (ff_hot). A 100 ns step from 3.6 V to 3.0 V does not fire it.
+       (ff_hot), powerdown bench on commit f80c3f1. A 100 ns step from
+       3.6 V to 3.0 V does not fire it.
      - powerdown row (1 us and 3.3 us falls, every corner); supplydip row
        (step to 3.0 V and 1 MHz ripple, every corner)
    * - 16

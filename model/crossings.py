@@ -29,6 +29,9 @@ FIGURES = [
     ("supplydip", "", "errors", "wrong NBOR states, supply step and ripple", 1, 0),
 ]
 
+# The reflevel row is judged on 3 sigma of its samples, so a nominal run prints its figure but no verdict.
+NO_VERDICT = {"reflevel"}
+
 
 def verdicts(log):
     """signoff's own row lines from the output of one signoff sim."""
@@ -75,9 +78,10 @@ def main(runs, commit, command):
         print(f"| {bench} | {words} | " + " | ".join(cells) + " |")
     print("\nsignoff's own verdicts on the rows at these corners follow, as it printed them. `--corner` puts the "
           "crossings in place of each row's own corners, so the rows that the specification binds at the typical "
-          "corner only (supply_current, function_typical, model_agreement) are judged here too.\n")
+          "corner only (supply_current, function_typical, model_agreement) are judged here too. The reflevel row "
+          "is judged on 3 sigma of 30 samples, so these nominal runs print no verdict on it.\n")
     print("```")
-    for bench in benches:
+    for bench in sorted(set(benches) - NO_VERDICT):
         for line in verdicts(pathlib.Path(runs) / f"{bench}.log"):
             print(line)
     print("```")

@@ -52,3 +52,25 @@ def test_table_with_one_corner_missing_raises(tmp_path, monkeypatch):
     (folder / "run.log").write_text((CASES / "powerup.txt").read_text())
     with pytest.raises(SimulationError):
         crossings.table(tmp_path)
+
+
+def run_folders(tmp_path, bench, log_text):
+    for corner in crossings.CORNERS:
+        folder = tmp_path / bench / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text((CASES / "powerup.txt").read_text())
+    (tmp_path / f"{bench}.log").write_text(log_text)
+
+
+def test_main_needs_no_verdict_from_a_sampled_row(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(crossings, "FIGURES", [("reflevel", "", "nbor_peak_v", "peak (mV)", 1000, 1)])
+    run_folders(tmp_path, "reflevel", (CASES / "no_rows.txt").read_text())
+    crossings.main(tmp_path, "abc1234", "make crossings")
+    assert "| reflevel | peak (mV) | 1.7 | 1.7 | 1.7 | 1.7 |" in capsys.readouterr().out
+
+
+def test_main_without_a_verdict_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FIGURES", [("powerup", "", "nbor_peak_v", "peak (mV)", 1000, 1)])
+    run_folders(tmp_path, "powerup", (CASES / "no_rows.txt").read_text())
+    with pytest.raises(SimulationError):
+        crossings.main(tmp_path, "abc1234", "make crossings")

@@ -24,45 +24,54 @@ Conducted RF on the rail reaches the input pair almost undivided, because the di
 | NBOR load | 1 pF in every testbench |
 | lowest VDD at which NBOR reports a good rail, 1 ms supply ramp | 2.41 V (tt), 2.64 V (ss_cold), 2.15 V (ff_hot) |
 
-Below these supply levels the power-on hold keeps NBOR low, which is the safe state, so NBOR is valid through the whole ramp. With the pin at 1.0 V NBOR stays below 11 mV through the whole 1 ms ramp at all three corners. These figures are from the slowramp bench (`make datasheet` on commit 1ae31fe, schematic with the extracted preamp).
+Below these supply levels the power-on hold keeps NBOR low, which is the safe state, so NBOR is valid through the whole ramp. With the pin at 1.0 V NBOR stays below 11 mV through the whole 1 ms ramp at all three corners. These figures are from the slowramp bench (`make datasheet` on commit f80c3f1, extracted RF path).
 
 ## Operation
 
-The comparator's decision passes a Schmitt trigger and a rise delay to NBOR of 0.72 us at tt and 0.75 us at ss_cold (1.11 us at the slowest crossing, fast devices at 125 C and 3.0 V with weak passives), measured from the comparator's good decision to NBOR on the return from the droop of the function bench (its decks from `signoff sim` on the circuit of commit 1ae31fe, run again with these two measures added, schematic with the extracted preamp). A falling decision reaches NBOR at once, so a droop is reported within the step response below. A 'good' decision must persist through the delay, so a short false 'good' at the onset of an RF burst never reaches NBOR. NBOR switches a segment of the divider for about 30 mV of hysteresis, and a small capacitor from a buffered copy of NBOR moves the tap by the same step as NBOR switches.
+The comparator's decision passes a Schmitt trigger and a rise delay to NBOR of 0.70 us at tt, 0.73 us at ss_cold and 0.75 us at ff_hot, measured from the comparator's good decision to NBOR on the return from the droop of the function bench (its decks from `signoff sim` on commit 1a3fdf6, run again with these measures added, schematic with the extracted preamp, divider and filters). A falling decision reaches NBOR at once, so a droop is reported within the step response below. A 'good' decision must persist through the delay, so a short false 'good' at the onset of an RF burst never reaches NBOR. NBOR switches a segment of the divider for about 30 mV of hysteresis, and a small capacitor from a buffered copy of NBOR moves the tap by the same step as NBOR switches.
 
-The power-on hold keeps NBOR low until VDD passes about 2.4 V and a hold timer has run out. The reference check keeps NBOR low while VREF is below 2/13 of VDD (0.455 to 0.549 V over the corners), and passes only after VREF has stayed above it for about 1 us. A floating VREF is pulled below the check by the internal sink within 0.2 to 0.7 us. These figures are from the reflevel bench (`signoff sim signoff/reuvmon.toml reflevel` on commit ce8f7d8, whose reference check, por and bias cells are those of this design, extracted preamp).
+The power-on hold keeps NBOR low until VDD passes about 2.4 V and a hold timer has run out. The reference check keeps NBOR low while VREF is below 0.135 of VDD, and passes only after VREF has stayed above it for about 1 us. The check's level is 0.40 V at 3.0 V and 0.49 V at 3.6 V, so a 0.600 V reference keeps at least 96 mV above it at 3 sigma of mismatch at every corner and supply (reflevel row in the results below). A floating VREF is pulled below the check by the internal sink within 0.28 to 0.97 us (refpass bench, `signoff sim signoff/reuvmon.toml refpass` at the three corners on commit ea4307e, extracted preamp, other cells schematic).
+
+## Power-down
+
+When the supply falls by about a volt within a few microseconds, NBOR goes low while the output stage still has supply to drive it. A 0.6 pF capacitor in the output cell holds the supply of the moment (HELD) and follows slow moves of VDD through a long PMOS. Once VDD is about a volt under HELD, a small PMOS with its gate on VDD clears the rise-delay node, and NBOR falls. On falls from the corner's supply to 0 V in 1 us and in 3.3 us, NBOR goes under 0.4 V at VDD 2.27 V (tt), 1.87 to 1.89 V (ss_cold) and 2.67 to 2.68 V (ff_hot) (powerdown bench, `signoff sim` on commit 1a3fdf6). A step from 3.6 V to 3.0 V in 100 ns and 0.1 V peak of 1 MHz ripple on the supply do not fire the path (supplydip bench). A slower fall is followed by HELD, and the power-on hold then takes NBOR low as VDD passes its level.
+
+Every internal node of the output cell stays within the rails. The rise-delay node TIMER is charged by a long PMOS with its gate on VSS, so no TRIGGER edge couples into it, and over the function sequence it stays between -14 mV and VDD + 2 mV at the three corners (function decks of the same commit, run again with these measures added). HELD is charged from VDD only, so it never rises above the highest supply that it has seen, and over the function sequence at ff_hot it stays within 1.4 mV of VDD. No gate or junction of the cell sees more than the supply range.
 
 ## Results
 
-All figures below are from `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit 1ae31fe, outside CI, with the preamp extracted (capacitance only) and every other cell as a schematic with estimated wire loads. The model rows are from the model bench in the same run, whose parameters come from block simulations at each corner on the same netlists.
+All figures below are from `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit f80c3f1, outside CI, with the preamp, divider and filters extracted (capacitance only) and every other cell as a schematic with estimated wire loads ("extracted RF path" below). The model rows are from the model bench in the same run, whose parameters come from block simulations at each corner on the same netlists.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0865 to 1.1119 | 1.0869 to 1.1115 | 1.0862 to 1.1126 | schematic, extracted preamp |
-| hysteresis (mV) | 20 to 40 | 31.5 | 31.9 | 30.5 | schematic, extracted preamp |
-| trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.25 | +0.35 | +0.19 | schematic, extracted preamp |
-| tap transfer at 100 MHz (% of DC ratio) | at least 95 | 99.8 | 100.8 | 98.6 | schematic, extracted preamp |
-| worst trip shift, 30 MHz to 1 GHz at 0.5 V peak (mV) | -15 to 15 | -0.64 | -0.57 | -0.63 | model |
-| model minus extracted, 100 MHz shift (mV) | -3 to 3 | -0.02 | | | model and extracted |
-| trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +0.97 | +1.16 | +0.78 | model |
-| trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.28 | +1.40 | +0.87 | schematic, extracted preamp |
-| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 173 | 243 | 116 | schematic, extracted preamp |
-| highest NBOR on a 10 us supply ramp (mV) | at most 400 | 1.7 | 2.1 | 1.9 | schematic, extracted preamp |
-| NBOR release after the ramp (us) | at most 20 | 5.7 | 11.3 | 1.3 | schematic, extracted preamp |
-| supply current, pin at 1.2 V (uA) | at most 40 | 29.1 | | | schematic, extracted preamp |
-| wrong NBOR states, function sequence | 0 | 0 | 0 | 0 | schematic, extracted preamp |
-| replica loop phase margin, tap side (deg) | at least 45 | 64.9 | 64.7 | 64.8 | schematic, extracted preamp |
-| replica loop phase margin, reference side (deg) | at least 45 | 64.6 | 64.3 | 64.5 | schematic, extracted preamp |
+| falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0810 to 1.1144 | 1.0816 to 1.1141 | 1.0811 to 1.1146 | extracted RF path |
+| hysteresis (mV) | 20 to 40 | 31.5 | 31.9 | 30.5 | extracted RF path |
+| trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.20 | +0.30 | +0.15 | extracted RF path |
+| tap transfer at 100 MHz (% of DC ratio) | at least 95 | 100.0 | 101.2 | 98.4 | extracted RF path |
+| worst trip shift, 30 MHz to 1 GHz at 0.5 V peak (mV) | -15 to 15 | -0.61 | -0.54 | -0.61 | model |
+| model minus extracted, 100 MHz shift (mV) | -3 to 3 | -0.02 | | | model and extracted RF path |
+| trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +0.76 | +0.88 | +0.63 | model |
+| trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.09 | +1.17 | +0.72 | extracted RF path |
+| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 172 | 242 | 115 | extracted RF path |
+| highest NBOR on a 10 us supply ramp (mV) | at most 400 | 1.7 | 2.1 | 1.9 | extracted RF path |
+| NBOR release after the ramp (us) | at most 20 | 5.7 | 11.2 | 1.4 | extracted RF path |
+| highest NBOR once VDD is under 1.5 V, 1 us and 3.3 us falls (V) | at most 0.4 | 0 | 0 | 0 | extracted RF path |
+| supply current, pin at 1.2 V (uA) | at most 40 | 29.3 | | | extracted RF path |
+| wrong NBOR states, function sequence | 0 | 0 | 0 | 0 | extracted RF path |
+| wrong NBOR states, supply step to 3.0 V and 1 MHz ripple | 0 | 0 | 0 | 0 | extracted RF path |
+| replica loop phase margin, tap side (deg) | at least 45 | 64.9 | 64.6 | 64.8 | extracted RF path |
+| replica loop phase margin, reference side (deg) | at least 45 | 64.6 | 64.2 | 64.4 | extracted RF path |
 | bias settled from the ramp start (us) | at most 15 | 8.6 | 10.7 | 7.9 | schematic |
-| wrong NBOR states with a lost, floating or returning VREF | 0 | 0 | 0 | 0 | schematic, extracted preamp |
-| wrong NBOR states under 100 MHz bursts, stretch | 0 | 0 | 0 | 0 | schematic, extracted preamp |
-| plain-pair shift at 100 MHz, model over extracted | 0.9 to 1.1 | 0.905 | | | model and extracted |
+| wrong NBOR states with a lost, floating or returning VREF | 0 | 0 | 0 | 0 | extracted RF path |
+| reference check level, highest of three supplies, mean and 3 sigma of 30 samples (V) | at most 0.55 | 0.470 to 0.504 | 0.470 to 0.504 | 0.470 to 0.504 | extracted RF path |
+| wrong NBOR states under 100 MHz bursts, stretch | 0 | 0 | 0 | 0 | extracted RF path |
+| plain-pair shift at 100 MHz, model over extracted | 0.9 to 1.1 | 0.905 | | | model and extracted RF path |
 
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs). The supply current is bounded at tt only. At the crossing with fast devices, 125 C, 3.0 V and strong passives it reaches 42.8 uA (`doc/crossings.md`).
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs). The supply current is bounded at tt only. At the crossing with fast devices, 125 C, 3.0 V and strong passives it reaches 43.0 uA (`doc/crossings.md`).
 
 ![falling trip and hysteresis against temperature](trip_temperature.png)
 
-The trip against temperature is nominal (no mismatch), from the trip bench at each corner's supply and process at -40, 27 and 125 C (`make datasheet` on commit 1ae31fe, schematic with the extracted preamp). The falling trip stays within 1.0986 to 1.0989 V and the hysteresis within 30.5 to 31.9 mV.
+The trip against temperature is nominal (no mismatch), from the trip bench at each corner's supply and process at -40, 27 and 125 C (`make datasheet` on commit f80c3f1, extracted RF path). The falling trip stays within 1.0986 to 1.0989 V and the hysteresis within 30.5 to 31.9 mV.
 
 ![NBOR after a pin step](step.png)
 
@@ -76,32 +85,42 @@ The step and power-up waveforms are the step and powerup benches at tt, run agai
 
 ![trip shift against CW level](rf_level.png)
 
-The lines are the model, and the points are the rf bench on the extracted preamp from `doc/rf_sweep.md`. Across the band at 0.5 V peak, and at 100 MHz from 0.5 to 1.0 V peak, the model and the transistors differ by less than 0.35 mV, far inside the 3 mV that the agreement row allows at 100 MHz. The largest gap is at 1 V peak and tt (+0.97 mV model against +1.28 mV extracted), where the model's linear swings leave out the harmonics at the source nodes.
+The lines are the model from `make datasheet` on commit f80c3f1 (extracted RF path), and the points are the rf bench from `doc/rf_sweep.md`, which was run on commit 48fd345 with the preamp extracted and the divider and filters as schematics with estimated wire loads. The sweep was not run again on the drawn divider and filters. Across the band at 0.5 V peak the model and those points differ by less than 0.09 mV. In the results run, where both sit on the same extracted netlists, the model reads +0.18 mV at 100 MHz and 0.5 V peak against +0.20 mV on the transistors at tt, and +0.76 mV against +1.09 mV at 1 V peak. That largest gap, at 1 V peak, comes from the model's linear swings, which leave out the harmonics at the source nodes.
 
 For comparison with a plain pair, the rf bench was run at 100 MHz and 0.5 V peak with the replica loops opened and both degeneration gates on the fixed bias VBS:
 
 | corner | loops closed (mV) | plain pair (mV) | plain pair, model (mV) | source |
 |---|---|---|---|---|
-| tt | +0.25 | -23.95 | -21.68 | extracted preamp, model |
-| ss_cold | +0.35 | -34.21 | -28.87 | extracted preamp, model |
-| ff_hot | +0.19 | -15.47 | -14.82 | extracted preamp, model |
+| tt | +0.20 | -24.05 | -21.77 | extracted RF path, model |
+| ss_cold | +0.30 | -34.21 | -29.11 | extracted RF path (plain pair: extracted preamp only), model |
+| ff_hot | +0.15 | -15.42 | -14.78 | extracted RF path, model |
 
-The closed-loop figures are from the results run above. The plain-pair transistor figures at tt and ff_hot are from the model bench of that run, and at ss_cold from `signoff sim signoff/reuvmon.toml rf_plain --corner ss_cold` on commit ef90963, whose circuits are those of this design (extracted preamp). The plain-pair model reads 5.3 mV low at ss_cold. Its linear swings leave out the harmonics at the source nodes, and those grow where the plain pair rectifies most. The closed-loop design does not rely on this figure, because the loops remove what the replica sees.
+The closed-loop figures are from the results run above. The plain-pair transistor figures at tt and ff_hot are from the model bench of that run, and at ss_cold from `signoff sim signoff/reuvmon.toml rf_plain --corner ss_cold` on commit ef90963, with the preamp extracted and the divider and filters as schematics. The plain-pair model reads about 5 mV low at ss_cold. Its linear swings leave out the harmonics at the source nodes, and those grow where the plain pair rectifies most. The closed-loop design does not rely on this figure, because the loops remove what the replica sees.
 
 ## Threshold and noise
 
-The model places the nominal falling trip at 1.1002 V at tt and ss_cold and 1.1007 V at ff_hot, with 29.0, 29.0 and 28.1 mV of hysteresis, from the divider ratio (6/11 in the normal state, 0.5315 in reset) and the offsets of the preamp and comparator. The trip bench reads 1.0986 to 1.0989 V nominal on the transistors. The model leaves out the reference check, whose 0.3 uA sink through the bench's 1 kOhm lowers VREF and so the trip by about 0.5 mV at the pin.
+The model places the nominal falling trip at 1.1002 V at tt and ss_cold and 1.1007 V at ff_hot, with 29.0, 29.0 and 28.1 mV of hysteresis, from the divider ratio (6/11 in the normal state, 0.5315 in reset) and the offsets of the preamp and comparator. The trip bench reads 1.0986 to 1.0989 V nominal on the transistors. The model leaves out the reference check, whose 0.23 to 0.49 uA sink through the bench's 1 kOhm lowers VREF and so the trip by about 0.5 mV at the pin.
 
-Trip noise is an estimate from .noise. The noise of the preamp and comparator, input-referred at the pin with the pin at the comparator's switching point, is 191 uV rms at tt, 137 uV at ss_cold and 312 uV at ff_hot over the comparator's bandwidth (model bench, results run above). That is about 1 % of the hysteresis.
+Trip noise is an estimate from .noise. The noise of the preamp and comparator, input-referred at the pin with the pin at the comparator's switching point, is 191 uV rms at tt, 138 uV at ss_cold and 312 uV at ff_hot over the comparator's bandwidth (model bench, results run above). That is about 1 % of the hysteresis.
 
 ## Mismatch and crossings
 
-The falling trip with 3 sigma of mismatch is in the results table (30 samples a corner). A 300-sample run at tt gave falling trips from 1.0864 to 1.1118 V with a sigma of 4.95 mV, and ten mismatch samples of the rf bench gave +0.03 to +0.42 mV at tt and +0.09 to +0.26 mV at ff_hot (`doc/mismatch.md`). Those runs were made before the reference check was added, which moves the nominal trip down by 0.5 mV at tt.
+The falling trip with 3 sigma of mismatch is in the results table (30 samples a corner, sigma 5.4 to 5.6 mV). On the schematic divider a 300-sample run at tt gave falling trips from 1.0864 to 1.1118 V with a sigma of 4.95 mV, and ten mismatch samples of the rf bench gave +0.03 to +0.42 mV at tt and +0.09 to +0.26 mV at ff_hot (`doc/mismatch.md`). Those runs were made before the reference check was added and before the divider and filters were drawn, and were not run again.
 
-Every bench was run once more at four crossings of the corners (`make crossings` on commit 1ae31fe, `doc/crossings.md`), and every row holds there except the supply current, which the specification bounds at tt only and which reaches 42.8 uA with fast devices, 125 C, 3.0 V and strong passives. The first run of the crossings, on commit 1722e08, counted one wrong NBOR state in the function sequence with fast devices, 125 C, 3.0 V and weak passives, where NBOR was released 1.57 us after the rail recovered. The smaller rise-delay capacitor of this design mended it (`doc/failures.md`).
+Every bench was run once more at four crossings of the corners (`make crossings` on commit f80c3f1, `doc/crossings.md`, with the preamp, divider and filters extracted), and every row holds there except the supply current, which the specification bounds at tt only and which reaches 43.0 uA with fast devices, 125 C, 3.0 V and strong passives. The reference check's nominal level stays at 0.485 to 0.486 V at 3.6 V, and on a 1 us or 3.3 us supply fall NBOR goes under 0.4 V at VDD 1.87 to 2.47 V. The first run of the crossings, on commit 1722e08, counted one wrong NBOR state in the function sequence with fast devices, 125 C, 3.0 V and weak passives, where NBOR was released 1.57 us after the rail recovered. A smaller rise-delay capacitor mended it (`doc/failures.md`).
 
 ## Layout
 
+The preamp, the divider and the filters are drawn, each by a short Magic Tcl script in `layout/`, and each passes DRC and LVS in its own configuration. Every row of the results above simulates their extracted netlists (capacitance only). The comparator, output, por, refcheck and bias cells are schematics with estimated wire loads, the tap line between the leaves is a 30 fF estimate until the macro is assembled, and no macro or LEF exists yet.
+
 ![preamp layout](preamp_layout.png)
 
-The preamp and its replicas are drawn by `layout/preamp.tcl` in 39051 um2, with the six input devices and the six degeneration devices in common-centroid rows with dummies. The drawn cell passes DRC and LVS in `signoff/preamp.toml`, and every row that uses the preamp simulates its extracted netlist. The other cells are not drawn.
+The preamp and its replicas take 39051 um2, with the six input devices and the six degeneration devices in common-centroid rows with dummies.
+
+![divider layout](divider_layout.png)
+
+The divider takes 14565 um2. Its 96 rhigh units of one width stand in six rows of sixteen, with R_T, R_B, R_H and the trim ladder interleaved and a dummy at each end of a row. C_T and C_B stand beside the array, with their bottom plates on VMON and VSS. The extracted tap carries 30.0 fF (22.3 fF of it to VSS) and VMON 38.7 fF, from the divider's netlist in the results run above.
+
+![filters layout](filters_layout.png)
+
+The filters take 5997 um2. The tap and reference halves are mirror images: R_LP as 13 rppd segments of 30 um and R_G as 10 of 29 um, each with its MIM next to it. INP_LP and INN_LP extract at 4.82 fF each (3.96 fF to VSS), and GATEP and GATEN at 6.10 fF each, from the same run.

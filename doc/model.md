@@ -43,38 +43,36 @@ The locked rows judge shift_worst_mv, shift_1v_mv (stretch) and agreement_mv at 
 
 ## Results
 
-The figures below are from the model bench in `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit 1ae31fe, outside CI. The model's parameters and the transistor figures in the same bench are from the extracted preamp, with the other blocks as schematics. The transistor runs sit in the bench at tt and ff_hot only.
+The figures below are from the model bench in `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit f80c3f1, outside CI. The model's parameters and the transistor figures in the same bench are from the extracted preamp, divider and filters, with the other blocks as schematics. The transistor runs sit in the bench at tt and ff_hot only.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| worst shift, 30 MHz to 1 GHz at 0.5 V peak (mV) | -0.637 at 30 MHz | -0.572 at 30 MHz | -0.633 at 30 MHz | model |
-| shift at 100 MHz, 0.5 V peak (mV) | +0.233 | +0.276 | +0.186 | model |
-| shift at 100 MHz, 0.5 V peak (mV) | +0.249 | | +0.189 | extracted, rf bench |
-| model minus transistors (mV) | -0.016 | | -0.003 | |
-| shift at 100 MHz, 0.75 V peak (mV) | +0.535 | +0.628 | +0.427 | model |
-| shift at 100 MHz, 1 V peak (mV) | +0.971 | +1.156 | +0.782 | model |
-| plain pair at 100 MHz, 0.5 V peak (mV) | -21.68 | -28.88 | -14.82 | model |
-| plain pair at 100 MHz, 0.5 V peak (mV) | -23.95 | | -15.47 | extracted, rf_plain bench |
+| worst shift, 30 MHz to 1 GHz at 0.5 V peak (mV) | -0.610 at 30 MHz | -0.544 at 30 MHz | -0.609 at 30 MHz | model |
+| shift at 100 MHz, 0.5 V peak (mV) | +0.181 | +0.206 | +0.150 | model |
+| shift at 100 MHz, 0.5 V peak (mV) | +0.203 | | +0.154 | extracted, rf bench |
+| model minus transistors (mV) | -0.023 | | -0.004 | |
+| shift at 100 MHz, 0.75 V peak (mV) | +0.415 | +0.471 | +0.345 | model |
+| shift at 100 MHz, 1 V peak (mV) | +0.757 | +0.883 | +0.632 | model |
+| plain pair at 100 MHz, 0.5 V peak (mV) | -21.77 | -29.11 | -14.78 | model |
+| plain pair at 100 MHz, 0.5 V peak (mV) | -24.05 | | -15.42 | extracted, rf_plain bench |
 | plain pair, model over transistors | 0.905 | | 0.958 | |
-| plain pair, worst of 30 MHz to 1 GHz at 0.5 V peak (mV) | -29.18 at 1 GHz | -38.29 at 1 GHz | -20.33 at 1 GHz | model |
+| plain pair, worst of 30 MHz to 1 GHz at 0.5 V peak (mV) | -29.66 at 1 GHz | -39.01 at 1 GHz | -20.57 at 1 GHz | model |
 | GATE margin (mV) | 153 | 104 | 224 | model |
 | falling trip (V) | 1.1002 | 1.1002 | 1.1007 | model, nominal |
 | hysteresis (mV) | 29.0 | 29.0 | 28.1 | model, nominal |
-| trip noise at the pin, rms (uV), estimate from .noise | 191 | 137 | 312 | model |
-| model time (s) | 32 | 34 | 21 | |
+| trip noise at the pin, rms (uV), estimate from .noise | 191 | 138 | 312 | model |
+| model time (s) | 27 | 40 | 27 | |
 
-The same figures came out of the model bench in `make datasheet` on the same commit, and the closed-loop band figures did not change from the first model run on commit 86b8e95.
+The rf sweep of `doc/rf_sweep.md` was run on commit 48fd345, with the preamp extracted and the divider and filters as schematics with estimated wire loads, and was not run again on the drawn cells. Against it the model of the results run differs by less than 0.09 mV across the band at 0.5 V peak.
 
-Across the band the model follows the transistors of `doc/rf_sweep.md` (commit 48fd345) within 0.09 mV at 0.5 V peak.
-
-| frequency (MHz) | model tt | transistors tt | model ff_hot | transistors ff_hot |
+| frequency (MHz) | model tt | transistors tt, commit 48fd345 | model ff_hot | transistors ff_hot, commit 48fd345 |
 |---|---|---|---|---|
-| 30 | -0.637 | -0.629 | -0.633 | -0.632 |
-| 100 | +0.233 | +0.249 | +0.186 | +0.189 |
-| 300 | +0.016 | +0.068 | +0.027 | +0.036 |
+| 30 | -0.610 | -0.629 | -0.609 | -0.632 |
+| 100 | +0.181 | +0.249 | +0.150 | +0.189 |
+| 300 | -0.006 | +0.068 | +0.010 | +0.036 |
 | 1000 | -0.069 | +0.019 | -0.031 | +0.004 |
 
-At 100 MHz the model reads +0.54 and +0.97 mV at 0.75 and 1 V peak at tt, against +0.67 and +1.28 mV on the transistors, and +0.43 and +0.78 mV at ff_hot against +0.45 and +0.87 mV.
+At 100 MHz and 1 V peak the model reads +0.76 mV at tt and +0.63 mV at ff_hot, against +1.09 and +0.72 mV on the transistors of the results run.
 
 ## Limits
 
@@ -84,8 +82,8 @@ At 100 MHz the model reads +0.54 and +0.97 mV at 0.75 and 1 V peak at tt, agains
 
 ## Planted fault
 
-`tests/faults/rf_lowpass_short.patch` draws both R_LP resistors at a hundredth of their length, so the low-pass corner moves up about a hundredfold from near 1.6 MHz and the replicas see the RF on both inputs. The [[fault]] entry expects the row rf_band_model to fail.
+`tests/faults/rf_lowpass_short.patch` draws both R_LP resistors at 6.5 um instead of 390 um, so the low-pass corner moves up about sixtyfold from near 1.6 MHz and the replicas see the RF on both inputs. The [[fault]] entry expects the row rf_band_model to fail.
 
-In `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit cd6e9f8 (whose filters, preamp and model are those of 1ae31fe) the fault run read -17.50 mV at ss_cold and failed the row there, with -13.1 and -9.1 mV at tt and ff_hot inside it. The design without the patch met the row in the same run (-0.64 mV at worst). A copy of commit 0f762b5 with the patch on the tap side only, run with `signoff sim signoff/reuvmon.toml model --corner tt,ss_cold`, gave the same figures, and the transistors read -7.65 mV at 100 MHz and tt there, 0.51 mV from the model.
+In `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit f80c3f1, where the patch draws R_LP at 6.5 um in the filters sheet and layout script alike so that the extracted filters carry it, the fault run read -17.90 mV at ss_cold and failed the row there, with -14.12 and -10.21 mV at tt and ff_hot inside it. The design without the patch met the row in the same run (-0.61 mV at worst). On the schematic filters of commit cd6e9f8 the same fault read -17.50, -13.1 and -9.1 mV. A copy of commit 0f762b5 with the patch on the tap side only, run with `signoff sim signoff/reuvmon.toml model --corner tt,ss_cold`, gave the same figures as both sides, and the transistors read -7.65 mV at 100 MHz and tt there, 0.51 mV from the model.
 
-The band row therefore fails at ss_cold only, by 2.5 mV. The faster loops remove most of what the reference-side replica rectifies, and no other slip in the schematic cells that we tried moves the model further (`doc/failures.md`).
+The band row therefore fails at ss_cold only, by 2.9 mV. The faster loops remove most of what the reference-side replica rectifies, and no other slip in the schematic cells that we tried moves the model further (`doc/failures.md`).
