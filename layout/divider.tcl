@@ -397,12 +397,8 @@ dict for {key cols} $ladder_straps {
 set index 1
 foreach net $ports {
     lassign [dict get $port_place $net] layer x y
-    box [um $x] [um $y] [um $x] [um $y]
-    label $net center $layer
-    port make $index
+    pin $net $index $layer $x $y
     incr index
 }
 
-select top cell
-gds write $env(GDS_OUT)
-quit -noprompt
+write_gds

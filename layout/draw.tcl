@@ -38,3 +38,16 @@ proc place {generator parameters x y} {
     box [um $x] [um $y] [um $x] [um $y]
     getcell $name child 0 0
 }
+
+# one port as a point label, numbered in the order of the schematic's ports
+proc pin {net index layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $net center $layer
+    port make $index
+}
+
+proc write_gds {} {
+    select top cell
+    gds write $::env(GDS_OUT)
+    quit -noprompt
+}

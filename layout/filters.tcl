@@ -120,12 +120,8 @@ set index 1
 foreach net $ports {
     set at [lsearch -exact $pins $net]
     lassign [lrange $pins [expr {$at + 1}] [expr {$at + 2}]] x y
-    box [um $x] [um $y] [um $x] [um $y]
-    label $net center metal3
-    port make $index
+    pin $net $index metal3 $x $y
     incr index
 }
 
-select top cell
-gds write $env(GDS_OUT)
-quit -noprompt
+write_gds

@@ -406,13 +406,8 @@ rect metal3 [expr {$col_right + 0.5}] [expr {$y_vdd - 0.3}] [expr {$x_label + 0.
 set index 1
 foreach net $ports {
     lassign [dict get $port_place $net] x y
-    set x [expr {$x - 0.6}]
-    box [um $x] [um $y] [um $x] [um $y]
-    label $net center metal3
-    port make $index
+    pin $net $index metal3 [expr {$x - 0.6}] $y
     incr index
 }
 
-select top cell
-gds write $env(GDS_OUT)
-quit -noprompt
+write_gds
