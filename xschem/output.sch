@@ -60,7 +60,7 @@ a threshold under HELD, FALL rises and clears TIMER, so NBOR goes low
 before the logic runs out of supply. A slow fall is followed by HELD.} 2900 130 0 0 0.2 0.2 {}
 T {charges HELD on the ramp} 3040 300 0 0 0.2 0.2 {}
 T {weak, gate on VSS, HELD follows
-slow moves with about 3.5 us} 3240 300 0 0 0.2 0.2 {}
+slow moves with 2.5 to 3.4 us} 3240 300 0 0 0.2 0.2 {}
 T {0.6 pF, holds HELD through the fall} 3420 620 0 0 0.2 0.2 {}
 T {small, FALL rises once VDD is 0.9 to 1.1 V
 under its value before a 1 us fall} 3640 300 0 0 0.2 0.2 {}
