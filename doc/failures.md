@@ -50,6 +50,11 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **The held-supply devices fired inside the supply range with their wells on VDD.** With the n-wells of the three PMOS on HELD moved to VDD, the forward body bias on the sensing PMOS fires FALL at VDD 2.97 V on a 1 us fall from 3.6 V at ff_hot (2.26 V from 3.0 V at ss_cold), which leaves no margin to a supply that steps to 3.0 V (powerdown deck from `signoff sim` on commit 1a3fdf6, run again with the three body terminals on VDD). With the wells on HELD it fires at 2.67 V there, so the wells stay on HELD.
 - **The rise-delay node was kicked past the rails.** The long PMOS that charges TIMER had its gate on TRIGGER, so every TRIGGER edge coupled through its 27 um2 of gate into TIMER. The review of the built design read TIMER at VDD + 0.35 V for about 2 ns and at -0.30 V for about 75 ns at ff_hot, where the junctions clamped it. Fix: its gate went to VSS and its length from 90 to 105 um, and the reset NMOS overrides its 0.3 uA while TRIGGER is bad. Over the function sequence TIMER now stays between -14 mV and VDD + 2 mV at the three corners, and the rise delay reads 0.70, 0.73 and 0.75 us at tt, ss_cold and ff_hot (function decks from `signoff sim` on commit 1a3fdf6, run again with these measures added).
 
+## Divider and filters layout
+
+- **rppd bodies without EXTBlock.** Magic writes the rppd resistors of the filters as it writes rhigh, without the EXTBlock layer over the body, and the GDS fix-up covered only rhigh. Fix: the fix-up adds EXTBlock over every rppd and rhigh body and nSD over rhigh only, and tells the two apart by the generator cell that holds each body (rppd_..., rhigh_...). A body in any other cell stops the build.
+- **Fault patches on the sheets no longer reached the simulated circuit.** Once reuvmon simulated the extracted divider and filters, kick_to_ground and rf_lowpass_short, which changed only the sheets, no longer changed the netlists that the rows run. Fix: both patches change the sheet and the layout script alike and rebuild the GDS. R_LP is drawn at 6.5 um in 13 segments of 0.5 um, and the band row still fails at ss_cold (-17.90 mV, `signoff run` on commit f80c3f1).
+
 ## Reference check
 
 - **NBOR good with a lost reference.** With VREF at 0 V, or floating behind 1 GOhm, NBOR reported a good rail with the pin at 1.0 V at every corner, because the preamp saw the tap above VREF. A floating VREF is lifted above 1 V by gate capacitance on the supply ramp and, with nothing to discharge it, takes 0.3 to 0.6 ms to leak down through the window between the tap and a check. Fix: the refcheck cell between por and output holds PGOOD low while VREF is below 2/13 of VDD, and a third-unit NMOS on VBN sinks 0.23 to 0.49 uA from VREF, so a floating VREF falls below the check within 0.2 to 0.7 us. The refcheck bench, run on the top level without the new cell, counts 4 wrong states at each corner (VREF at 0 V with the pin at 1.2 V and at 1.0 V, NBOR still high just after VREF returns with the pin at 1.0 V, and a released VREF with the pin at 1.2 V). With the cell it counts none.
