@@ -226,7 +226,8 @@ to 20 concern the I/O variant and are entered with it.
        FALL and clears the rise-delay node, so NBOR falls while the logic
        still has supply. For 1 us and 3.3 us falls NBOR goes under 0.4 V at
        VDD 2.27 V (tt), 1.87 to 1.89 V (ss_cold) and 2.67 to 2.68 V
-       (ff_hot), powerdown bench on commit f80c3f1. A 100 ns step from
+       (ff_hot), powerdown bench on commit f80c3f1 with the extracted
+       RF path. A 100 ns step from
        3.6 V to 3.0 V does not fire it.
      - powerdown row (1 us and 3.3 us falls, every corner); supplydip row
        (step to 3.0 V and 1 MHz ripple, every corner)

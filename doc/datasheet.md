@@ -34,9 +34,9 @@ The power-on hold keeps NBOR low until VDD passes about 2.4 V and a hold timer h
 
 ## Power-down
 
-When the supply falls by about a volt within a few microseconds, NBOR goes low while the output stage still has supply to drive it. A 0.6 pF capacitor in the output cell holds the supply of the moment (HELD) and follows slow moves of VDD through a long PMOS. Once VDD is about a volt under HELD, a small PMOS with its gate on VDD clears the rise-delay node, and NBOR falls. On falls from the corner's supply to 0 V in 1 us and in 3.3 us, NBOR goes under 0.4 V at VDD 2.27 V (tt), 1.87 to 1.89 V (ss_cold) and 2.67 to 2.68 V (ff_hot) (powerdown bench, `signoff sim` on commit 1a3fdf6). A step from 3.6 V to 3.0 V in 100 ns and 0.1 V peak of 1 MHz ripple on the supply do not fire the path (supplydip bench). A slower fall is followed by HELD, and the power-on hold then takes NBOR low as VDD passes its level.
+When the supply falls by about a volt within a few microseconds, NBOR goes low while the output stage still has supply to drive it. A 0.6 pF capacitor in the output cell holds the supply of the moment (HELD) and follows slow moves of VDD through a long PMOS. Once VDD is about a volt under HELD, a small PMOS with its gate on VDD clears the rise-delay node, and NBOR falls. On falls from the corner's supply to 0 V in 1 us and in 3.3 us, NBOR goes under 0.4 V at VDD 2.27 V (tt), 1.87 to 1.89 V (ss_cold) and 2.67 to 2.68 V (ff_hot) (powerdown bench, `signoff sim` on commit 1a3fdf6, extracted preamp, divider and filters with the other cells as schematics). A step from 3.6 V to 3.0 V in 100 ns and 0.1 V peak of 1 MHz ripple on the supply do not fire the path (supplydip bench). A slower fall is followed by HELD, and the power-on hold then takes NBOR low as VDD passes its level.
 
-Every internal node of the output cell stays within the rails. The rise-delay node TIMER is charged by a long PMOS with its gate on VSS, so no TRIGGER edge couples into it, and over the function sequence it stays between -14 mV and VDD + 2 mV at the three corners (function decks of the same commit, run again with these measures added). HELD is charged from VDD only, so it never rises above the highest supply that it has seen, and over the function sequence at ff_hot it stays within 1.4 mV of VDD. No gate or junction of the cell sees more than the supply range.
+Every internal node of the output cell stays within the rails. The rise-delay node TIMER is charged by a long PMOS with its gate on VSS, so no TRIGGER edge couples into it, and over the function sequence it stays between -14 mV and VDD + 2 mV at the three corners (function decks of the same commit and netlists, run again with these measures added). HELD is charged from VDD only, so it never rises above the highest supply that it has seen, and over the function sequence at ff_hot it stays within 1.4 mV of VDD. No gate or junction of the cell sees more than the supply range.
 
 ## Results
 
