@@ -48,7 +48,7 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 
 - **NBOR followed a fast supply fall.** With the supply falling from its corner value to 0 V in 1 or 2 us and the pin at 1.2 V, NBOR went under 0.4 V only with VDD at 0.03 to 0.32 V, because the por cell's level node is discharged by a weak sink while the bias collapses. A 5 us fall passed. Fix: the output cell holds the supply of the moment on a 0.6 pF MIM (HELD), which a long PMOS lets follow slow moves, and a small PMOS with its gate on VDD raises FALL once VDD is about a volt under HELD, which clears the rise-delay node and so NBOR. On 1 us and 3.3 us falls NBOR now goes under 0.4 V at VDD 2.27 V (tt), 1.87 to 1.89 V (ss_cold) and 2.67 to 2.68 V (ff_hot), and a 100 ns step from 3.6 V to 3.0 V and 0.1 V of 1 MHz ripple do not fire the path (powerdown and supplydip benches, `signoff sim` on commit 1a3fdf6, schematic output cell).
 - **The held-supply devices fired inside the supply range with their wells on VDD.** With the n-wells of the three PMOS on HELD moved to VDD, the forward body bias on the sensing PMOS fires FALL at VDD 2.97 V on a 1 us fall from 3.6 V at ff_hot (2.26 V from 3.0 V at ss_cold), which leaves no margin to a supply that steps to 3.0 V (powerdown deck from `signoff sim` on commit 1a3fdf6, run again with the three body terminals on VDD). With the wells on HELD it fires at 2.67 V there, so the wells stay on HELD.
-- **The rise-delay node was kicked past the rails.** The long PMOS that charges TIMER had its gate on TRIGGER, so every TRIGGER edge coupled through its 27 um2 of gate into TIMER. The review of the built design read TIMER at VDD + 0.35 V for about 2 ns and at -0.30 V for about 75 ns at ff_hot, where the junctions clamped it. Fix: its gate went to VSS and its length from 90 to 105 um, and the reset NMOS overrides its 0.3 uA while TRIGGER is bad. Over the function sequence TIMER now stays between -14 mV and VDD + 2 mV at the three corners, and the rise delay reads 0.70, 0.73 and 0.75 us at tt, ss_cold and ff_hot (function decks from `signoff sim` on commit 1a3fdf6, run again with these measures added).
+- **The rise-delay node was kicked past the rails.** The long PMOS that charges TIMER had its gate on TRIGGER, so every TRIGGER edge coupled through its 27 um2 of gate into TIMER. The review of the built design read TIMER at VDD + 0.35 V for about 2 ns and at -0.30 V for about 75 ns at ff_hot, where the junctions clamped it. Fix: its gate went to VSS and its length from 90 to 105 um, and the reset NMOS overrides its 0.3 uA while TRIGGER is bad. Over the function sequence TIMER now stays between -14 mV and VDD + 2 mV at the three corners, and the rise delay reads 0.70, 0.73 and 0.75 us at tt, ss_cold and ff_hot (function decks from `signoff sim` on commit 1a3fdf6, extracted preamp, divider and filters with the other cells as schematics, run again with these measures added).
 
 ## Divider and filters layout
 
