@@ -1,4 +1,4 @@
-CELLS := divider filters preamp comparator output por refcheck bias
+CELLS := divider divider_io filters preamp comparator output por refcheck bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -18,7 +18,8 @@ kit:
 netlists: $(NETLISTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc | kit
+# xschem takes the port order from the symbol
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | kit
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@ has no .subckt $*"; rm -f $@; exit 1; }

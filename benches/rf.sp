@@ -1,13 +1,9 @@
 * rf: falling trip shift under CW at the pin, 0.5 V peak at 100 MHz unless vpk and frf say otherwise
 
+.param pin_trip=1.10
+
 xdivider vmon tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 bor kick 0 divider
-* estimated tap line from the divider to the filters and preamp, until the macro is drawn and extracted
-xtapline tap4 0 cparasitic C=30f
-xfilters tap4 vref inp_lp inn_lp ctrlp ctrln gatep gaten 0 filters
-xpreamp vdd 0 tap4 vref inp_lp inn_lp outp outn ctrlp gatep ctrln gaten vbs vbp preamp
-xcomparator vdd 0 outn outp good vbp vbn comparator
-cgood good 0 20f
-xbias vdd 0 vbp vbn bias
+.include loads.inc
 
 .include rf_drive.inc
 .end

@@ -10,9 +10,11 @@ vpeak peakflag 0 {vpk}
 rpeak peakflag 0 1meg
 vfreq freqflag 0 {frf}
 rfreq freqflag 0 1meg
+vtrip tripflag 0 {pin_trip}
+rtrip tripflag 0 1meg
 
 * BIAS TEE
-vmon dcsrc 0 1.10
+vmon dcsrc 0 {pin_trip}
 lfeed dcsrc vmon 1u
 vcw cwsrc 0 dc 0 ac 1 sin(0 {arf} {frf} 0 0)
 rcw cwsrc cwout 50
@@ -25,15 +27,30 @@ vkick kicksrc 0 {vdd}
 rkick kicksrc kick 1k
 
 .control
-save v(vmon) v(outp) v(outn) v(knownflag) v(peakflag) v(freqflag)
+save v(vmon) v(outp) v(outn) v(knownflag) v(peakflag) v(freqflag) v(tripflag)
 
 * GAIN AND LINEAR WINDOW
-dc vmon 1.00 1.20 0.002
+* the pin swept 1/11 of the trip either side in 100 steps (1.00 to 1.20 V on reuvmon), the gain read 1/110 either side
+op
+let trip = v(tripflag)
+let sweep_low = trip * 10 / 11
+let sweep_high = trip * 12 / 11
+let sweep_step = trip / 550
+let gain_low = trip * 109 / 110
+let gain_high = trip * 111 / 110
+let gain_span = trip / 55
+set sweep_low = $&sweep_low
+set sweep_high = $&sweep_high
+set sweep_step = $&sweep_step
+set gain_low = $&gain_low
+set gain_high = $&gain_high
+set gain_span = $&gain_span
+dc vmon $sweep_low $sweep_high $sweep_step
 let out = v(outp) - v(outn)
 let slope = deriv(out)
-meas dc out_lo find out at=1.09
-meas dc out_hi find out at=1.11
-let gain = (out_hi - out_lo) / 0.02
+meas dc out_lo find out at=$gain_low
+meas dc out_hi find out at=$gain_high
+let gain = (out_hi - out_lo) / $gain_span
 let known_flag = v(knownflag)[0]
 let peak_v = v(peakflag)[0]
 let freq = v(freqflag)[0]

@@ -91,10 +91,22 @@ def paths(header, copies, points, name):
     return "\n".join(lines)
 
 
+def inlined(text, folder):
+    """A bench's text with its .include lines of files in the benches folder replaced by their text."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].endswith(".inc"):
+            lines.append(inlined((folder / words[1]).read_text(), folder))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def rf_transient(header, netlist, bench, root):
     """A transistor bench deck of the project through the same header and netlist."""
-    text = (pathlib.Path(root) / "benches" / bench).read_text()
-    drive = (pathlib.Path(root) / "benches" / "rf_drive.inc").read_text()
-    body = text.split("\n", 1)[1].replace(".include rf_drive.inc", drive)
-    body = body.replace("\n.end\n", "\n")
+    folder = pathlib.Path(root) / "benches"
+    text = (folder / bench).read_text()
+    body = inlined(text.split("\n", 1)[1], folder)
+    body = "\n".join(line for line in body.splitlines() if line.strip().lower() != ".end")
     return f"* {bench} inside the model bench\n.include {header}\n.include {netlist}\n{body}\n.end\n"
