@@ -1,0 +1,114 @@
+* trim_io: trim search of reuvmon_io on one sample: the code for the falling trip nearest 2.90 V at 27 C, held for the trimmed trip, the hysteresis and a dip at the corner's temperature
+
+.param code=0
+
+* SOURCES
+* The supply is held, so every transient begins from the operating point.
+vdd vddsrc 0 {vdd}
+rdd vddsrc vdd 1
+cdd vdd 0 100p
+vref refsrc 0 {vref}
+rref refsrc vref 1k
+vmon monsrc 0 pwl(0 3.0 1u 3.0)
+rmon monsrc vmon 10
+
+* CIRCUIT
+xdut vdd 0 vmon vref nbor trim0 trim1 trim2 trim3 trim4 reuvmon_io
+.include trim_pins.inc
+.include ../spice/reuvmon_io.spice
+cload nbor 0 1p
+
+* CORNER TEMPERATURE
+btemp tempflag 0 v=temper
+rtemp tempflag 0 1meg
+
+.control
+* Each analysis starts a new plot, so what the search carries over is kept in shell variables.
+save v(vmon) v(nbor) v(vdd) v(tempflag)
+op
+let corner_temp = v(tempflag)
+let half = v(vdd) / 2
+set corner_temp = $&corner_temp
+set half = $&half
+set target = 2.90
+* Trip against code from the unit counts: 645.33 quarter-unit steps make up the whole divider at code 0.
+set steps_per_ratio = 645.33
+let step_v = $target / $steps_per_ratio
+set step_v = $&step_v
+
+* UNTRIMMED TRIP AT 27 C
+* 4 mV/us from 2.99 V to 2.81 V, 3 % either side of the target, fast enough for the code estimate
+option temp=27
+alter @vmon[pwl] = [ 0 2.99 2u 2.99 47u 2.81 ]
+tran 20n 47u 0 100n
+meas tran untrimmed_v find v(vmon) when v(nbor)=$half fall=1 from=2u
+set untrimmed_v = $&untrimmed_v
+
+* CODE FROM THE STEP TABLE
+let wanted = floor($steps_per_ratio * ($target / $untrimmed_v - 1) + 0.5)
+let wanted = max(-16, min(15, wanted))
+set wanted = $&wanted
+
+* CONFIRMING TRANSIENTS AT 27 C
+* 1 mV/us through the target, 20 mV either side; a confirmed trip more than half a step off moves the code once
+* more, at most twice, until the error changes sign, and the code nearest the target is kept. Each transient starts at 2.98 V, above every
+* rising trip, because inside the hysteresis the operating point may settle with NBOR low.
+set best_code = $wanted
+set best_error = 1
+set tries = 0
+while $tries lt 3
+  alterparam code=$wanted
+  reset
+  option temp=27
+  alter @vmon[pwl] = [ 0 2.98 2u 2.98 4u 2.92 44u 2.88 ]
+  tran 20n 44u 0 100n
+  meas tran confirm_v find v(vmon) when v(nbor)=$half fall=1 from=4u
+  let error = confirm_v - $target
+  let turned = ($tries gt 0) & (error * $best_error lt 0)
+  let tries = $tries + 1
+  set tries = $&tries
+  if abs(error) lt abs($best_error)
+    set best_error = $&error
+    set best_code = $wanted
+  end
+  if (abs(error) le $step_v / 2) | turned
+    break
+  end
+  let wanted = $wanted - (error gt 0) + (error lt 0)
+  if (wanted gt 15) | (wanted lt -16)
+    break
+  end
+  set wanted = $&wanted
+end
+let untrimmed_v = $untrimmed_v
+let code = $best_code
+let confirmed_v = $target + $best_error
+let tries = $tries
+print untrimmed_v code confirmed_v tries
+
+* TRIMMED TRIP AND HYSTERESIS AT THE CORNER'S TEMPERATURE
+* down at 1 mV/us from 25 mV above the target to 25 mV below, then up at 3 mV/us to 2.97 V
+alterparam code=$best_code
+reset
+option temp=$corner_temp
+alter @vmon[pwl] = [ 0 2.98 2u 2.98 4u 2.925 54u 2.875 57u 2.875 89u 2.97 ]
+tran 20n 89u 0 100n
+meas tran trimmed_v find v(vmon) when v(nbor)=$half fall=1 from=4u
+meas tran rising_v find v(vmon) when v(nbor)=$half rise=1 from=54u
+let hysteresis_mv = 1000 * (rising_v - trimmed_v)
+let trimmed_error_mv = 1000 * (trimmed_v - $target)
+print trimmed_v hysteresis_mv trimmed_error_mv
+
+* DIP AND RETURN
+* the pin from 3.3 V to 2.8 V for 10 us, then back to 2.97 V, the rail's minimum
+alter @vmon[pwl] = [ 0 3.3 5u 3.3 6u 2.8 16u 2.8 17u 2.97 ]
+tran 20n 40u 0 100n
+meas tran dip_low_v min v(nbor) from=6u to=17u
+meas tran dip_end_v find v(nbor) at=37u
+let dip_errors = (dip_low_v gt 0.1 * v(vdd)[0]) + (dip_end_v lt 0.9 * v(vdd)[0])
+print dip_low_v dip_end_v dip_errors
+meas tran dip_release_at when v(nbor)=$half rise=1 from=17u
+let dip_release_us = 1e6 * (dip_release_at - 17u)
+print dip_release_us
+.endc
+.end
