@@ -86,7 +86,7 @@ crossings: netlists gds
 
 # DATASHEET
 # Outside CI: the slow supply ramp, the trip against temperature, the step and power-up waveforms and the
-# model's curves at tt and ff_hot, then the plots (model.plots needs matplotlib).
+# model's curves at tt and ff_hot, the trim transfer of reuvmon_io at tt and ff_hot, then the plots (model.plots needs matplotlib).
 DATASHEET := build/datasheet
 
 datasheet: netlists gds
@@ -96,10 +96,12 @@ datasheet: netlists gds
 	signoff sim signoff/reuvmon.toml step --corner tt -j 1 --out $(DATASHEET)/step
 	signoff sim signoff/reuvmon.toml powerup --corner tt -j 1 --out $(DATASHEET)/powerup
 	signoff sim signoff/reuvmon.toml model --corner tt,ff_hot -j 2 --out $(DATASHEET)/model
+	signoff sim signoff/reuvmon_io.toml trimstep_io --corner tt,ff_hot -j 2 --out $(DATASHEET)/trimstep
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 -m model.plots --trip $(DATASHEET)/trip \
 		--model $(DATASHEET)/model/spec/model/tt/command.log $(DATASHEET)/model/spec/model/ff_hot/command.log \
-		--step $(DATASHEET)/step/spec/step/tt --powerup $(DATASHEET)/powerup/spec/powerup/tt
+		--step $(DATASHEET)/step/spec/step/tt --powerup $(DATASHEET)/powerup/spec/powerup/tt \
+		--trim $(DATASHEET)/trimstep
 
 unit:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest

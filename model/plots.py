@@ -45,6 +45,26 @@ def model_curves(log):
     return curves, figures
 
 
+def trim_table(log):
+    """{code: falling trip V} from the trimstep_io bench's log, every code from -16 to +15 exactly once."""
+    log = Path(log)
+    if not log.is_file():
+        raise SimulationError(f"no {log}")
+    table = {}
+    for code, value in re.findall(r"(?m)^code (-?\d+) trip (\S+) V\s*$", log.read_text(errors="replace")):
+        if int(code) in table:
+            raise SimulationError(f"{log}: code {code} twice")
+        table[int(code)] = number(value, str(log))
+    if sorted(table) != list(range(-16, 16)):
+        raise SimulationError(f"{log}: codes {sorted(table)}, expected -16 to 15")
+    return table
+
+
+def trim_tables(folder):
+    """{corner: trim table} for tt and ff_hot from a signoff sim folder of the trimstep_io bench."""
+    return {corner: trim_table(Path(folder) / "spec" / "trimstep_io" / corner / "run.log") for corner in ("tt", "ff_hot")}
+
+
 def sweep_points(path):
     """Transistor shifts from the rf sweep record: {(sweep, corner, MHz, V peak): mV}; a 'none' cell is left out."""
     path = Path(path)
@@ -180,6 +200,20 @@ def plot_trip_temperature(curves, path):
     save(plt, figure, path)
 
 
+def plot_trim(tables, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5.5, 3.4))
+    for corner, colour in zip(["tt", "ff_hot"], ["C0", "C3"]):
+        codes = sorted(tables[corner])
+        axes.plot(codes, [tables[corner][code] for code in codes], "o-", markersize=3, color=colour, label=corner)
+    axes.axhline(2.90, color="grey", linewidth=0.8)
+    axes.set_xlabel("trim code TRIM4..TRIM0, two's complement")
+    axes.set_ylabel("falling trip at the pin (V)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(plt, figure, path)
+
+
 def plot_sequence(run_folder, path, title, window=None):
     time, traces = waveform(run_folder, ["vdd", "vmon", "nbor"])
     plt = pyplot()
@@ -203,6 +237,7 @@ def main(argv=None):
     parser.add_argument("--sweep", default="doc/rf_sweep.md", help="rf sweep record")
     parser.add_argument("--step", help="run folder of the step bench at one corner")
     parser.add_argument("--powerup", help="run folder of the powerup bench at one corner")
+    parser.add_argument("--trim", help="signoff sim folder of the trimstep_io bench at tt and ff_hot")
     parser.add_argument("--doc", default="doc")
     args = parser.parse_args(argv)
     doc = Path(args.doc)
@@ -213,6 +248,8 @@ def main(argv=None):
         points = sweep_points(args.sweep)
         plot_rf_frequency(models, points, doc / "rf_frequency.png")
         plot_rf_level(models, points, doc / "rf_level.png")
+    if args.trim:
+        plot_trim(trim_tables(args.trim), doc / "trim_transfer.png")
     if args.step:
         plot_sequence(args.step, doc / "step.png", "pin step from 1.2 V to 1.0 V", window=(38, 42))
     if args.powerup:

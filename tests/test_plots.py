@@ -71,3 +71,32 @@ def test_empty_waveform_raises(tmp_path):
     (tmp_path / "wave.txt").write_text("")
     with pytest.raises(SimulationError):
         plots.read_waveform(tmp_path / "wave.txt", ["vdd"])
+
+
+# TRIM TABLE
+def test_trim_table_reads_every_code_with_its_sign():
+    tables = plots.trim_tables(CASES / "trimstep")
+    assert tables["tt"][-16] == 2.82810
+    assert tables["tt"][15] == 2.96741
+    assert tables["tt"][0] == 2.9
+    assert tables["ff_hot"][0] == 2.901
+
+
+def test_trim_table_with_a_missing_code_raises():
+    with pytest.raises(SimulationError):
+        plots.trim_table(CASES / "trimcases" / "short.log")
+
+
+def test_trim_table_with_a_code_twice_raises():
+    with pytest.raises(SimulationError):
+        plots.trim_table(CASES / "trimcases" / "twice.log")
+
+
+def test_trim_table_with_a_garbled_value_raises():
+    with pytest.raises(SimulationError):
+        plots.trim_table(CASES / "trimcases" / "garbled.log")
+
+
+def test_missing_trim_run_raises(tmp_path):
+    with pytest.raises(SimulationError):
+        plots.trim_tables(tmp_path)
