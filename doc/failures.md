@@ -68,6 +68,7 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **The quick return in the function bench did not catch a missing kick network.** The pin stepped back to 1.118 V at a fixed time, 0.7 us after NBOR fell, when the resistive hysteresis had already settled, so the bench read no error at tt with C_K cut away. Fix: a latch in the bench times the return from the NBOR edge (about 40 ns after it). With C_K cut away NBOR then rises again and the bench counts one error, and the planted fault kick_to_ground keeps that case in CI.
 - **The rise delay hid a missing kick network.** With the NBOR rise delay in the output cell, the planted fault kick_to_ground no longer failed the function bench (CI on commit 079dbd8). With C_K's far end on VSS the comparator reported 'good' again on the quick return to 1.118 V, while the tap relaxed to its new ratio with its 0.4 us time constant, but NBOR needs about 1 us of 'good' before it rises. Fix: the bench also watches the comparator's own output from the NBOR edge until the pin rises again, and counts an error if it reports 'good'. At tt the design holds it at 25 mV, and with the fault it reaches 3.3 V (function bench at tt with the extracted preamp, commit 92ccd56 with the new bench).
 - **A flat preamp output stopped the rf measurement with a divide error.** With the stand-in clipped, the gain secant was zero and the shift was divided by it before the window check. Fix: the shift is withheld with its own message when the gain is under 0.1, and computed only inside the window check.
+- **A run that stopped short read no error.** The first codeload_io deck counted NBOR's edges and its end state from whatever the transient had written, so a run that stopped at 16.9 us with 'timestep too small' printed `errors = 0`. It was seen on a scratch copy whose fuse block dropped the code whenever NBOR fell, which made NBOR chatter. Fix: codeload_io and tied_io count one error when the last time point falls short of the stop time, and judge NBOR's end state (codeload_io) and its held states (tied_io) against 0.4 V from each rail instead of half the supply, since the stopped run had left NBOR at 1.43 V.
 
 ## Model and its fault
 
