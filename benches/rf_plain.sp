@@ -1,5 +1,7 @@
 * rf_plain: the rf bench with the replica loops opened and both degeneration gates at VBS
 
+.param pin_trip=1.10
+
 xdivider vmon tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 bor kick 0 divider
 * estimated tap line from the divider to the filters and preamp, until the macro is drawn and extracted
 xtapline tap4 0 cparasitic C=30f
