@@ -1,6 +1,6 @@
 * rf_standin: ideal stand-ins around the rf measurement, with a known square-law offset
 
-.param vdd=3.3 vref=0.6 square=1 clip=0
+.param vdd=3.3 vref=0.6 square=1 clip=0 pin_trip=1.10
 
 * tap at 6/11 of the pin, and a slow copy of it
 btap tap 0 v = v(vmon) * 6 / 11
