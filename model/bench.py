@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import pathlib
@@ -9,13 +10,17 @@ from . import decks, spice
 from .netlist import branches as find_branches
 from .rectify import POINTS, cycle, rectified, worst
 from .spice import SimulationError
+from .variants import VARIANTS
 
 BAND = [30e6, 50e6, 100e6, 200e6, 300e6, 500e6, 1e9]
 RF = 100e6
-PEAK = 0.5
-STRETCH_PEAK = 1.0
-LEVELS = [0.5, 0.75, 1.0]
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def options(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    parser.add_argument("--variant", choices=sorted(VARIANTS), default="core")
+    return VARIANTS[parser.parse_args(arguments).variant]
 
 
 def environment():
@@ -45,14 +50,20 @@ def swings(path, probes, frequencies):
     return found
 
 
+def check_peak(name, measured, wanted):
+    """The transistor run must have driven the pin at the model's level."""
+    if abs(measured / wanted - 1) > 0.05:
+        raise SimulationError(f"{name}: {measured:g} V peak at the pin, expected {wanted:g} V")
+
+
 # BLOCK SIMULATIONS
-def block(header, netlist, plain):
+def block(header, netlist, plain, variant):
     name = "plain" if plain else "closed"
     text = pathlib.Path(netlist).read_text()
     ports, branches = find_branches(text, "preamp")
-    deck, probes, nets = decks.block(header, netlist, ports, branches, BAND, plain, name)
+    deck, probes, nets = decks.block(header, netlist, ports, branches, BAND, plain, name, variant)
     return {"name": name, "deck": deck, "probes": probes, "nets": nets, "branches": branches, "plain": plain,
-            "ports": ports}
+            "ports": ports, "variant": variant}
 
 
 def read_block(setup, log, folder):
@@ -73,11 +84,12 @@ def read_block(setup, log, folder):
 
 # RECTIFICATION
 def cases(setup):
-    """The band at 0.5 V peak, and for the closed loops the CW level at 100 MHz as well."""
-    band = [(frequency, PEAK) for frequency in BAND]
+    """The band at the variant's peak, and for the closed loops the CW levels at 100 MHz as well."""
+    variant = setup["variant"]
+    band = [(frequency, variant.peak) for frequency in BAND]
     if setup["plain"]:
         return band
-    return band + [(RF, peak) for peak in LEVELS if peak != PEAK]
+    return band + [(RF, peak) for peak in variant.levels if peak != variant.peak]
 
 
 def copies(setup):
@@ -127,7 +139,7 @@ def shares(setup, table):
 def response_deck(header, netlist, setup, table, name):
     """The rectified currents as DC sources across their branches, solved for the mean preamp output."""
     where = decks.top_nets(setup["ports"], setup["plain"])
-    lines = [f"* model response, {name}", decks.circuit(header, netlist, setup["plain"])]
+    lines = [f"* model response, {name}", decks.circuit(header, netlist, setup["plain"], variant=setup["variant"])]
     for index, branch in enumerate(setup["branches"]):
         lines.append(f"iacross{index} {where(branch.ends[0])} {where(branch.ends[1])} dc 0")
     lines += [".control", "op", "let quiet_out = v(outp) - v(outn)", "print quiet_out"]
@@ -156,9 +168,9 @@ def response(setup, table, log, name):
 
 
 # LOOP RANGE
-def loop_range_deck(header, netlist):
+def loop_range_deck(header, netlist, variant):
     """GATE against a current pulled from each replica's CTRL node, to find where the loop runs out."""
-    deck = ["* model loop range", decks.circuit(header, netlist)]
+    deck = ["* model loop range", decks.circuit(header, netlist, variant=variant)]
     deck += ["ipullp ctrlp 0 dc 0", "ipulln ctrln 0 dc 0", ".control", "set wr_singlescale", "set wr_vecnames"]
     for side in ("p", "n"):
         deck += [f"dc ipull{side} -3u 3u 0.02u", f"wrdata range_{side}.txt v(gate{side}) v(ctrl{side})"]
@@ -189,8 +201,8 @@ def loop_range(folder):
 
 
 # THRESHOLD
-def threshold_deck(header, netlist):
-    lines = ["* model threshold", decks.circuit(header, netlist), ".control", "op", "let supply = v(vdd)",
+def threshold_deck(header, netlist, variant):
+    lines = ["* model threshold", decks.circuit(header, netlist, variant=variant), ".control", "op", "let supply = v(vdd)",
              "let level = supply / 2", "set supply = $&supply", "set level = $&level"]
     for state in ("normal", "reset"):
         if state == "reset":
@@ -199,7 +211,7 @@ def threshold_deck(header, netlist):
             f"let {state}_ratio = v(tap4) / v(vmon)",
             f"let {state}_vref = v(vref)",
             f"print {state}_ratio {state}_vref",
-            "dc vmon 1.0 1.2 0.0005",
+            f"dc vmon {' '.join(str(volts) for volts in variant.sweep)}",
             "let out = v(outp) - v(outn)",
             f"meas dc {state}_balance when out=0",
             f"meas dc {state}_trip when v(good)=$level",
@@ -221,12 +233,12 @@ def threshold(log):
 
 
 # TRIP NOISE
-def noise_deck(header, netlist, pin):
+def noise_deck(header, netlist, pin, variant):
     """Noise at the comparator output with the pin held where the comparator output sits at half the supply."""
     return "\n".join([
         "* model trip noise",
         ".option sparse",
-        decks.circuit(header, netlist, pin=f"{pin:.6f}", tee=False),
+        decks.circuit(header, netlist, pin=f"{pin:.6f}", tee=False, variant=variant),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -271,37 +283,43 @@ def trip_noise(folder, log):
     return {"noise_uv": 1e6 * math.sqrt(power) / gain[0], "bandwidth_mhz": corner / 1e6, "resistors": resistors}
 
 
-def main():
+def main(arguments=None):
+    variant = options(arguments)
     started = time.time()
     folder, header, netlist, corner = environment()
     spice.prepare(folder)
 
     # BLOCK SIMULATIONS AT THE CORNER
-    closed = block(header, netlist, plain=False)
-    plain = block(header, netlist, plain=True)
+    setups = {"closed": block(header, netlist, plain=False, variant=variant)}
+    if variant.plain:
+        setups["plain"] = block(header, netlist, plain=True, variant=variant)
+    closed = setups["closed"]
     transistors = {}
     if corner in ("tt", "ff_hot"):
-        transistors["rf"] = decks.rf_transient(header, netlist, "rf.sp", ROOT)
-    if corner in ("tt", "ff_hot"):
-        transistors["rf_plain"] = decks.rf_transient(header, netlist, "rf_plain.sp", ROOT)
-    logs = spice.run({"closed": closed["deck"], "plain": plain["deck"], "threshold": threshold_deck(header, netlist),
-                      "range": loop_range_deck(header, netlist)}, folder)
-    read_block(closed, logs["closed"], folder)
-    read_block(plain, logs["plain"], folder)
+        level = {"vpk": variant.peak}
+        transistors["rf"] = decks.rf_transient(header, netlist, variant.rf, ROOT, level)
+        if variant.plain:
+            transistors["rf_plain"] = decks.rf_transient(header, netlist, variant.plain, ROOT, level)
+    logs = spice.run({**{name: setup["deck"] for name, setup in setups.items()},
+                      "threshold": threshold_deck(header, netlist, variant),
+                      "range": loop_range_deck(header, netlist, variant)}, folder)
+    for name, setup in setups.items():
+        read_block(setup, logs[name], folder)
     trip = threshold(logs["threshold"])
     limits = loop_range(folder)
 
-    found = {"closed": copies(closed), "plain": copies(plain)}
+    found = {name: copies(setup) for name, setup in setups.items()}
     path_decks = {f"paths_{name}": decks.paths(header, [(branch, waves) for branch, waves, _ in found[name]], POINTS,
                                                f"paths_{name}") for name in found}
-    path_decks["noise"] = noise_deck(header, netlist, trip["normal"]["trip_v"])
+    path_decks["noise"] = noise_deck(header, netlist, trip["normal"]["trip_v"], variant)
     logs.update(spice.run(path_decks, folder))
     table = {name: rectified_currents(setup, found[name], read_paths(folder, f"paths_{name}", len(found[name])))
-             for name, setup in (("closed", closed), ("plain", plain))}
+             for name, setup in setups.items()}
     logs.update(spice.run({f"response_{name}": response_deck(header, netlist, setup, table[name], name)
-                           for name, setup in (("closed", closed), ("plain", plain))}, folder))
+                           for name, setup in setups.items()}, folder))
     shift, gates = response(closed, table["closed"], logs["response_closed"], "response_closed")
-    plain_shift, _ = response(plain, table["plain"], logs["response_plain"], "response_plain")
+    if variant.plain:
+        plain_shift, _ = response(setups["plain"], table["plain"], logs["response_plain"], "response_plain")
     noise = trip_noise(folder, logs["noise"])
     modelled = time.time() - started
 
@@ -309,32 +327,37 @@ def main():
     if transistors:
         logs.update(spice.run(transistors, folder))
         for name in transistors:
-            measured[name] = spice.values(logs[name], ["shift_mv"], name)["shift_mv"]
+            value = spice.values(logs[name], ["shift_mv", "vmon_peak_v"], name)
+            check_peak(name, value["vmon_peak_v"], variant.peak)
+            measured[name] = value["shift_mv"]
 
     # FIGURES
-    band = {frequency: shift[(frequency, PEAK)] for frequency in BAND}
+    peak = variant.peak
+    band = {frequency: shift[(frequency, peak)] for frequency in BAND}
     worst_frequency, worst_shift = worst(band)
-    print("model of reuvmon at", corner, "(parameters from block simulations at this corner)")
-    for frequency, peak in cases(closed):
-        print(f"  shift at {frequency / 1e6:g} MHz, {peak:g} V peak: {shift[(frequency, peak)]:+.3f} mV")
-    for frequency, peak in cases(plain):
-        print(f"  plain pair at {frequency / 1e6:g} MHz, {peak:g} V peak: {plain_shift[(frequency, peak)]:+.3f} mV")
+    print("model of", variant.top, "at", corner, "(parameters from block simulations at this corner)")
+    for frequency, level in cases(closed):
+        print(f"  shift at {frequency / 1e6:g} MHz, {level:g} V peak: {shift[(frequency, level)]:+.3f} mV")
+    if variant.plain:
+        for frequency, level in cases(setups["plain"]):
+            print(f"  plain pair at {frequency / 1e6:g} MHz, {level:g} V peak: {plain_shift[(frequency, level)]:+.3f} mV")
     margin = min(min(level - limits[gate][0], limits[gate][1] - level)
                  for levels in gates.values() for gate, level in levels.items())
     for gate, (low, high) in limits.items():
         print(f"  {gate} range {low:.3f} to {high:.3f} V, at rest {closed['bias'][gate]:.3f} V")
     print(f"shift_worst_mv = {worst_shift:.4f}")
     print(f"worst_frequency_mhz = {worst_frequency / 1e6:g}")
-    print(f"shift_1v_mv = {shift[(RF, STRETCH_PEAK)]:.4f}")
+    print(f"{variant.stretch} = {shift[(RF, variant.levels[-1])]:.4f}")
     print(f"gate_margin_mv = {1000 * margin:.1f}")
-    print(f"shift_100m_mv = {shift[(RF, PEAK)]:.4f}")
-    print(f"plain_mv = {plain_shift[(RF, PEAK)]:.4f}")
+    print(f"shift_100m_mv = {shift[(RF, peak)]:.4f}")
+    if variant.plain:
+        print(f"plain_mv = {plain_shift[(RF, peak)]:.4f}")
     if "rf" in measured:
         print(f"rf_transistor_mv = {measured['rf']:.4f}")
-        print(f"agreement_mv = {shift[(RF, PEAK)] - measured['rf']:.4f}")
+        print(f"agreement_mv = {shift[(RF, peak)] - measured['rf']:.4f}")
     if "rf_plain" in measured:
         print(f"plain_transistor_mv = {measured['rf_plain']:.4f}")
-        print(f"plain_ratio = {plain_shift[(RF, PEAK)] / measured['rf_plain']:.4f}")
+        print(f"plain_ratio = {plain_shift[(RF, peak)] / measured['rf_plain']:.4f}")
     for state in ("normal", "reset"):
         print(f"  {state}: divider ratio {trip[state]['ratio']:.5f}, preamp offset {trip[state]['preamp_mv']:+.2f} mV, "
               f"comparator offset {trip[state]['comparator_mv']:+.2f} mV at the tap")
@@ -349,9 +372,8 @@ def main():
     print(f"model_seconds = {modelled:.1f}")
 
     with open(folder / "terms.txt", "w") as details:
-        for label, setup in (("closed", closed), ("plain", plain)):
-            for (frequency, peak), rows in sorted(shares(setup, table[label]).items()):
-                details.write(f"{label} {frequency / 1e6:g} MHz {peak} V\n")
+        for label, setup in setups.items():
+            for (frequency, level), rows in sorted(shares(setup, table[label]).items()):
+                details.write(f"{label} {frequency / 1e6:g} MHz {level} V\n")
                 for name, current, share in sorted(rows, key=lambda row: -abs(row[2])):
                     details.write(f"  {name:32s} {current * 1e9:+10.3f} nA {share:+9.3f} mV\n")
-

@@ -1,6 +1,7 @@
 import pathlib
 
 from .netlist import copy_line
+from .variants import VARIANTS, divider_lines
 
 PREAMP_PORTS = ["vdd", "vss", "inp", "inn", "inp_lp", "inn_lp", "outp", "outn", "ctrlp", "gatep", "ctrln", "gaten", "vbs", "vbp"]
 CLOSED = ["vdd", "0", "tap4", "vref", "inp_lp", "inn_lp", "outp", "outn", "ctrlp", "gatep", "ctrln", "gaten", "vbs", "vbp"]
@@ -13,9 +14,10 @@ def top_nets(ports, plain):
     return lambda net: connected[net] if net in ports else f"xpreamp.{net}"
 
 
-def circuit(header, netlist, plain=False, pin="1.10", tee=True):
+def circuit(header, netlist, plain=False, pin=None, tee=True, variant=VARIANTS["core"]):
     """The rf bench's circuit: divider, filters, preamp, comparator as load, bias, and the pin drive."""
     connections = " ".join(PLAIN if plain else CLOSED)
+    pin = pin or f"{variant.pin:.2f}"
     drive = f"""\
 vmon dcsrc 0 {pin}
 lfeed dcsrc vmon 1u
@@ -26,8 +28,7 @@ ccw cwout vmon 10n
     return f"""\
 .include {header}
 .include {netlist}
-xdivider vmon tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 bor kick 0 divider
-* estimated tap line from the divider to the filters and preamp, until the macro is drawn and extracted
+{divider_lines(variant)}* estimated tap line from the divider to the filters and preamp, until the macro is drawn and extracted
 xtapline tap4 0 cparasitic C=30f
 xfilters tap4 vref inp_lp inn_lp ctrlp ctrln gatep gaten 0 filters
 xpreamp {connections} preamp
@@ -45,12 +46,12 @@ rkick kicksrc kick 1k
 """
 
 
-def block(header, netlist, ports, branches, frequencies, plain, name):
+def block(header, netlist, ports, branches, frequencies, plain, name, variant):
     """Operating point, AC swing at every preamp net, and DC transfer of a current across each branch."""
     where = top_nets(ports, plain)
     nets = sorted({net for branch in branches for net in branch.nets} - {"vss"})
     probes = " ".join(f"v({where(net)})" for net in nets)
-    lines = [f"* model block deck, {name}", circuit(header, netlist, plain)]
+    lines = [f"* model block deck, {name}", circuit(header, netlist, plain, variant=variant)]
 
     lines.append("* CURRENT ACROSS EACH BRANCH")
     for index, branch in enumerate(branches):
@@ -103,10 +104,12 @@ def inlined(text, folder):
     return "\n".join(lines)
 
 
-def rf_transient(header, netlist, bench, root):
+def rf_transient(header, netlist, bench, root, parameters=None):
     """A transistor bench deck of the project through the same header and netlist."""
     folder = pathlib.Path(root) / "benches"
     text = (folder / bench).read_text()
     body = inlined(text.split("\n", 1)[1], folder)
     body = "\n".join(line for line in body.splitlines() if line.strip().lower() != ".end")
-    return f"* {bench} inside the model bench\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+    # The last .param of a name wins, so the bench's own defaults stay in place above these.
+    settings = "".join(f".param {name}={value:g}\n" for name, value in (parameters or {}).items())
+    return f"* {bench} inside the model bench\n.include {header}\n.include {netlist}\n{body}\n{settings}.end\n"

@@ -1,13 +1,17 @@
 import pathlib
+import re
 import shutil
+from dataclasses import replace
 
 import pytest
 
-from model import bench, spice
+from model import bench, decks, spice
 from model.netlist import branches
 from model.rectify import quasi_static_average, worst
+from model.variants import VARIANTS, divider_lines, trim_bits
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
 K = 2e-4
 THRESHOLD = 0.5
 
@@ -161,3 +165,108 @@ def test_noise_refuses_a_klu_run_and_a_missing_table(tmp_path):
     (tmp_path / "noise.txt").unlink()
     with pytest.raises(spice.SimulationError):
         bench.trip_noise(tmp_path, (CASES / "noise" / "schematic.txt").read_text())
+
+
+# VARIANTS
+@pytest.mark.parametrize("arguments, top", [([], "reuvmon"), (["--variant", "core"], "reuvmon"),
+                                            (["--variant", "io"], "reuvmon_io")])
+def test_variant_is_chosen_by_name(arguments, top):
+    assert bench.options(arguments).top == top
+
+
+@pytest.mark.parametrize("arguments", [["--variant", "IO"], ["--variant", "i0"], ["--variant", ""], ["--variant"],
+                                       ["--varient", "io"], ["io"]])
+def test_garbled_or_missing_variant_fails(arguments):
+    with pytest.raises(SystemExit) as stopped:
+        bench.options(arguments)
+    assert stopped.value.code != 0
+
+
+@pytest.mark.parametrize("code, bits", [
+    (0, [0, 0, 0, 0, 0]),
+    (1, [1, 0, 0, 0, 0]),
+    (5, [1, 0, 1, 0, 0]),
+    (15, [1, 1, 1, 1, 0]),
+    (-1, [1, 1, 1, 1, 1]),
+    (-16, [0, 0, 0, 0, 1]),
+])
+def test_trim_bits_are_twos_complement_with_trim0_first(code, bits):
+    assert trim_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [16, -17, 1.5, True, None, "0"])
+def test_trim_code_out_of_range_raises(code):
+    with pytest.raises(spice.SimulationError):
+        trim_bits(code)
+
+
+def test_core_divider_line_is_the_rf_bench_line():
+    line = (ROOT / "benches" / "rf.sp").read_text().splitlines()
+    assert divider_lines(VARIANTS["core"]).strip() in line
+
+
+def test_io_divider_is_wired_as_at_the_top_level():
+    top = next(line for line in (ROOT / "spice" / "reuvmon_io.spice").read_text().splitlines()
+               if line.lower().startswith("xdivider"))
+    expected = ["vss" if net == "0" else "tap" if net == "tap4" else net
+                for net in divider_lines(VARIANTS["io"]).splitlines()[0].split()]
+    assert top.lower().split() == expected
+
+
+def test_io_trim_sources_follow_the_code():
+    sources = [line.split() for line in divider_lines(replace(VARIANTS["io"], code=5)).splitlines()[1:]]
+    assert [words[:5] for words in sources] == [[f"etrim{bit}", f"trim{bit}", "0", "vdd", "0"] for bit in range(5)]
+    assert [words[5] for words in sources] == ["1", "0", "1", "0", "0"]
+    held = divider_lines(VARIANTS["io"]).splitlines()[1:]
+    assert [line.split()[5] for line in held] == ["0"] * 5
+
+
+@pytest.mark.parametrize("name, bench_file", [("core", "rf.sp"), ("io", "rf_io.sp")])
+def test_pin_level_matches_the_transistor_bench(name, bench_file):
+    variant = VARIANTS[name]
+    text = (ROOT / "benches" / bench_file).read_text()
+    assert variant.rf == bench_file
+    assert float(re.search(r"pin_trip=(\S+)", text)[1]) == variant.pin
+    start, stop, step = variant.sweep
+    assert start < variant.pin - 0.05 and variant.pin + 0.05 < stop and step <= 0.001
+
+
+def test_io_circuit_holds_the_pin_at_its_trip():
+    text = decks.circuit("header.spice", "cells.spice", variant=VARIANTS["io"])
+    assert re.search(r"(?m)^vmon dcsrc 0 2\.90$", text)
+    assert "divider_io" in text and " divider\n" not in text
+    text = decks.circuit("header.spice", "cells.spice")
+    assert re.search(r"(?m)^vmon dcsrc 0 1\.10$", text)
+
+
+def test_threshold_sweep_follows_the_variant():
+    assert "dc vmon 1.0 1.2 0.0005" in bench.threshold_deck("h", "n", VARIANTS["core"])
+    assert "dc vmon 2.8 3.0 0.0005" in bench.threshold_deck("h", "n", VARIANTS["io"])
+
+
+def test_io_cases_are_the_band_at_1v_and_the_levels_up_to_2v():
+    found = bench.cases({"plain": False, "variant": VARIANTS["io"]})
+    assert found == [(frequency, 1.0) for frequency in bench.BAND] + [(100e6, 1.5), (100e6, 2.0)]
+    assert VARIANTS["io"].stretch == "shift_2v_mv" and VARIANTS["io"].plain is None
+    core = bench.cases({"plain": False, "variant": VARIANTS["core"]})
+    assert core[-2:] == [(100e6, 0.75), (100e6, 1.0)]
+    assert bench.cases({"plain": True, "variant": VARIANTS["core"]}) == [(frequency, 0.5) for frequency in bench.BAND]
+
+
+def test_transient_deck_sets_the_peak_after_the_bench_default():
+    deck = decks.rf_transient("header.spice", "cells.spice", "rf_io.sp", ROOT, {"vpk": 1.0})
+    settings = re.findall(r"(?m)^\.param .*\bvpk=(\S+)", deck)
+    assert settings[-1] == "1" and len(settings) == 2
+    assert deck.rstrip().endswith(".param vpk=1\n.end")
+    assert "etrim4" in deck and ".include trim_pins.inc" not in deck
+
+
+@pytest.mark.parametrize("measured, wanted", [(1.0, 1.0), (0.51, 0.5), (0.96, 1.0)])
+def test_transistor_peak_at_the_model_level_passes(measured, wanted):
+    bench.check_peak("rf", measured, wanted)
+
+
+@pytest.mark.parametrize("measured, wanted", [(0.5, 1.0), (1.0, 0.5), (-1.0, 1.0), (1.1, 1.0)])
+def test_transistor_peak_off_the_model_level_raises(measured, wanted):
+    with pytest.raises(spice.SimulationError, match="peak"):
+        bench.check_peak("rf", measured, wanted)
