@@ -67,6 +67,7 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **ngspice has no sum() for vectors.** The first burst deck stopped at the crossing count. The count and the wrong time use mean() times length() instead.
 - **The quick return in the function bench did not catch a missing kick network.** The pin stepped back to 1.118 V at a fixed time, 0.7 us after NBOR fell, when the resistive hysteresis had already settled, so the bench read no error at tt with C_K cut away. Fix: a latch in the bench times the return from the NBOR edge (about 40 ns after it). With C_K cut away NBOR then rises again and the bench counts one error, and the planted fault kick_to_ground keeps that case in CI.
 - **The rise delay hid a missing kick network.** With the NBOR rise delay in the output cell, the planted fault kick_to_ground no longer failed the function bench (CI on commit 079dbd8). With C_K's far end on VSS the comparator reported 'good' again on the quick return to 1.118 V, while the tap relaxed to its new ratio with its 0.4 us time constant, but NBOR needs about 1 us of 'good' before it rises. Fix: the bench also watches the comparator's own output from the NBOR edge until the pin rises again, and counts an error if it reports 'good'. At tt the design holds it at 25 mV, and with the fault it reaches 3.3 V (function bench at tt with the extracted preamp, commit 92ccd56 with the new bench).
+- **The rf_plain bench and the RF stand-in stopped on an undefined pin_trip.** When the RF drive was shared between reuvmon and reuvmon_io, it took the pin level from the parameter pin_trip, which rf.sp and rf_io.sp set and rf_plain.sp and the stand-in deck of the measurement tests did not. The model bench of reuvmon then failed at tt on its plain-pair run, and five measurement tests failed. Fix: both decks set pin_trip to 1.10 V. The model of reuvmon at tt then printed the figures recorded in the RF and threshold model notes, to the last digit.
 - **A flat preamp output stopped the rf measurement with a divide error.** With the stand-in clipped, the gain secant was zero and the shift was divided by it before the window check. Fix: the shift is withheld with its own message when the gain is under 0.1, and computed only inside the window check.
 
 ## Model and its fault
@@ -84,3 +85,7 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **Contact spacing (Cnt.b) where the tie columns met the VDD rail.** Fix: the columns abut the rails and keep their contacts 0.5 um clear of the rail contacts, and metal1 joins them.
 - **A failed layout script still exits 0.** Magic reports a Tcl error and quits with status 0. The GDS is written only at the end of the script, so the Makefile checks that the raw GDS exists before the fix-up.
 - **42 to 44 fF of wiring on each source node.** The first layout ran every source track across the full width of the mirror row at a 1 um pitch, so each source track coupled about 14.5 fF to each neighbour. Fix: the source tracks span only their stubs and sit at a 2 um pitch. The six nodes now extract at 23.7 to 24.8 fF.
+
+## I/O divider
+
+- **Hysteresis of 23.0 mV instead of 30 mV.** In the reset state M_H shorts the third of a unit at the foot of divider_io, 1.0 % of the 33.3 units below TAP. The ratio moves by that share times one minus the ratio (0.79), so the trip rises by 0.79 % of 2.90 V. The model of reuvmon_io reads 23.0, 23.0 and 22.5 mV at tt, ss_cold and ff_hot (schematic divider_io, code 0). Open. About 0.43 unit is needed, with the top of the chain adjusted to keep the trip at 2.90 V.

@@ -87,3 +87,35 @@ At 100 MHz and 1 V peak the model reads +0.76 mV at tt and +0.63 mV at ff_hot, a
 In `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit f80c3f1, where the patch draws R_LP at 6.5 um in the filters sheet and layout script alike so that the extracted filters carry it, the fault run read -17.90 mV at ss_cold and failed the row there, with -14.12 and -10.21 mV at tt and ff_hot inside it. The design without the patch met the row in the same run (-0.61 mV at worst). On the schematic filters of commit cd6e9f8 the same fault read -17.50, -13.1 and -9.1 mV. A copy of commit 0f762b5 with the patch on the tap side only, run with `signoff sim signoff/reuvmon.toml model --corner tt,ss_cold`, gave the same figures as both sides, and the transistors read -7.65 mV at 100 MHz and tt there, 0.51 mV from the model.
 
 The band row therefore fails at ss_cold only, by 2.9 mV. The faster loops remove most of what the reference-side replica rectifies, and no other slip in the schematic cells that we tried moves the model further (`doc/failures.md`).
+
+## I/O variant
+
+The same package models reuvmon_io as the command bench `model` of `signoff/reuvmon_io.toml`, which runs `python3 -m model --variant io`. Without the option the model is that of reuvmon, and its decks and figures are those above. For the variant the circuit is that of the rf_io bench. divider_io replaces the divider, with VDD and VBN wired as at the top level, its tap on TAP4 and TRIM4 to TRIM0 held at code 0 by sources from VDD. The steps are the same, with these settings:
+
+| setting | reuvmon | reuvmon_io |
+|---|---|---|
+| pin behind the bias tee (V) | 1.10 | 2.90 |
+| threshold sweep of the pin, 0.5 mV steps (V) | 1.0 to 1.2 | 2.8 to 3.0 |
+| band level, 30 MHz to 1 GHz (V peak) | 0.5 | 1.0 |
+| CW levels at 100 MHz (V peak) | 0.5, 0.75, 1.0 | 1.0, 1.5, 2.0 |
+| stretch figure | shift_1v_mv | shift_2v_mv |
+| transistor benches at tt and ff_hot | rf, rf_plain | rf_io at 1.0 V peak |
+
+For the variant shift_worst_mv and shift_100m_mv are at 1.0 V peak, and agreement_mv compares shift_100m_mv with the rf_io bench at the same level. The bench fails when a transistor run drives the pin more than 5 % away from the model's level. The plain pair is left out, since there is no plain-pair bench for the variant and the preamp and filters are the cells of reuvmon, whose row model_plain_pair already checks the rectification terms. The variant's configuration judges shift_worst_mv in the row rf_band_model (-15 to 15 mV) and shift_2v_mv in the stretch row rf_2v_model (-10 to 10 mV).
+
+The figures below are from `signoff sim signoff/reuvmon_io.toml model --corner X`, one corner a run, on the code of commit 58805f3, outside CI. The preamp and filters are extracted, and divider_io, the comparator and the bias cell are schematics, since divider_io is not drawn yet.
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| worst shift, 30 MHz to 1 GHz at 1.0 V peak (mV) | -0.993 at 30 MHz | -0.877 at 30 MHz | -0.994 at 30 MHz | model |
+| shift at 100 MHz, 1.0 V peak (mV) | +0.307 | +0.356 | +0.253 | model |
+| shift at 100 MHz, 1.0 V peak (mV) | +0.379 | | +0.256 | rf_io bench in the same run |
+| model minus transistors (mV) | -0.072 | | -0.003 | |
+| shift at 100 MHz, 1.5 V peak (mV) | +0.696 | +0.791 | +0.575 | model |
+| shift at 100 MHz, 2.0 V peak (mV) | +1.238 | +1.380 | +1.037 | model |
+| GATE margin (mV) | 162 | 115 | 224 | model |
+| falling trip at code 0 (V) | 2.9053 | 2.9047 | 2.9067 | model, nominal |
+| hysteresis (mV) | 23.0 | 23.0 | 22.5 | model, nominal |
+| trip noise at the pin, rms (uV), estimate from .noise | 503 | 363 | 822 | model |
+
+The divider ratio reads 0.20656 at tt in the normal state, so 1.0 V peak at the pin puts about 0.21 V peak on the tap, against 0.27 V peak on reuvmon at 0.5 V peak. Referred to the tap, the 100 MHz shift at tt is 0.063 mV against 0.099 mV on reuvmon, close to the ratio of the squared swings (0.60). At the pin it is larger because the lower ratio multiplies it by 1/0.2066 instead of 1/0.545, and the trip noise is larger by the same factor (104 uV at the tap on both). The band and level curves have the shape of those of reuvmon. The hysteresis is 7 mV short of the variant's 30 mV (Design failures, I/O divider).
