@@ -80,11 +80,10 @@ while $tries lt 3
   end
   set wanted = $&wanted
 end
-let untrimmed_v = $untrimmed_v
 let code = $best_code
 let confirmed_v = $target + $best_error
 let tries = $tries
-print untrimmed_v code confirmed_v tries
+print code confirmed_v tries
 
 * TRIMMED TRIP AND HYSTERESIS AT THE CORNER'S TEMPERATURE
 * down at 1 mV/us from 25 mV above the target to 25 mV below, then up at 3 mV/us to 2.97 V
@@ -97,7 +96,7 @@ meas tran trimmed_v find v(vmon) when v(nbor)=$half fall=1 from=4u
 meas tran rising_v find v(vmon) when v(nbor)=$half rise=1 from=54u
 let hysteresis_mv = 1000 * (rising_v - trimmed_v)
 let trimmed_error_mv = 1000 * (trimmed_v - $target)
-print trimmed_v hysteresis_mv trimmed_error_mv
+print hysteresis_mv trimmed_error_mv
 
 * DIP AND RETURN
 * the pin from 3.3 V to 2.8 V for 10 us, then back to 2.97 V, the rail's minimum

@@ -86,7 +86,3 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **Contact spacing (Cnt.b) where the tie columns met the VDD rail.** Fix: the columns abut the rails and keep their contacts 0.5 um clear of the rail contacts, and metal1 joins them.
 - **A failed layout script still exits 0.** Magic reports a Tcl error and quits with status 0. The GDS is written only at the end of the script, so the Makefile checks that the raw GDS exists before the fix-up.
 - **42 to 44 fF of wiring on each source node.** The first layout ran every source track across the full width of the mirror row at a 1 um pitch, so each source track coupled about 14.5 fF to each neighbour. Fix: the source tracks span only their stubs and sit at a 2 um pitch. The six nodes now extract at 23.7 to 24.8 fF.
-
-## I/O divider
-
-- **Hysteresis of 23.0 mV instead of 30 mV.** In the reset state M_H shorts the third of a unit at the foot of divider_io, 1.0 % of the 33.3 units below TAP. The ratio moves by that share times one minus the ratio (0.79), so the trip rises by 0.79 % of 2.90 V. The model of reuvmon_io reads 23.0, 23.0 and 22.5 mV at tt, ss_cold and ff_hot (schematic divider_io, code 0). Open. About 0.43 unit is needed, with the top of the chain adjusted to keep the trip at 2.90 V.

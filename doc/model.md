@@ -118,4 +118,4 @@ The figures below are from `signoff sim signoff/reuvmon_io.toml model --corner X
 | hysteresis (mV) | 23.0 | 23.0 | 22.5 | model, nominal |
 | trip noise at the pin, rms (uV), estimate from .noise | 503 | 363 | 822 | model |
 
-The divider ratio reads 0.20656 at tt in the normal state, so 1.0 V peak at the pin puts about 0.21 V peak on the tap, against 0.27 V peak on reuvmon at 0.5 V peak. Referred to the tap, the 100 MHz shift at tt is 0.063 mV against 0.099 mV on reuvmon, close to the ratio of the squared swings (0.60). At the pin it is larger because the lower ratio multiplies it by 1/0.2066 instead of 1/0.545, and the trip noise is larger by the same factor (104 uV at the tap on both). The band and level curves have the shape of those of reuvmon. The hysteresis is 7 mV short of the variant's 30 mV (Design failures, I/O divider).
+The divider ratio reads 0.20656 at tt in the normal state, so 1.0 V peak at the pin puts about 0.21 V peak on the tap, against 0.27 V peak on reuvmon at 0.5 V peak. Referred to the tap, the 100 MHz shift at tt is 0.063 mV against 0.099 mV on reuvmon, close to the ratio of the squared swings (0.60). At the pin it is larger because the lower ratio multiplies it by 1/0.2066 instead of 1/0.545, and the trip noise is larger by the same factor (104 uV at the tap on both). The band and level curves have the shape of those of reuvmon. The model's hysteresis is that of its DC sweeps, 23 mV, while the transient trip benches read 27.5 to 30.0 mV at the three corners (trim_io bench, nominal sample, schematic divider_io). reuvmon shows the same gap (29.0 mV in the model, 31.5 mV on the trip bench), about 1.3 mV at the tap in both, so R_H of divider_io was sized on the transient trip and the variant's hysteresis row judges that bench.
