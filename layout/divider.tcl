@@ -40,28 +40,6 @@ set ports {VMON TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 BOR KICK VSS}
 set top_cell divider
 source [file join [file dirname [info script]] draw.tcl]
 
-# metal3 up to TopMetal1
-proc top_stack {x y} {
-    via_stack metal3 metal5 $x $y
-    square metal5 $x $y 0.6
-    square via5 $x $y 0.31
-    square metal6 $x $y 0.9
-}
-
-proc tap_strip {xa ya xb yb} {
-    lassign [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]] x0 y0 x1 y1
-    rect psd $x0 $y0 $x1 $y1
-    if {$x1 - $x0 > $y1 - $y0} {
-        set ym [expr {($y0 + $y1) / 2.0}]
-        rect psc [expr {$x0 + 0.2}] [expr {$ym - 0.15}] [expr {$x1 - 0.2}] [expr {$ym + 0.15}]
-        rect metal1 $x0 [expr {$ym - 0.3}] $x1 [expr {$ym + 0.3}]
-    } else {
-        set xm [expr {($x0 + $x1) / 2.0}]
-        rect psc [expr {$xm - 0.15}] [expr {$y0 + 0.2}] [expr {$xm + 0.15}] [expr {$y1 - 0.2}]
-        rect metal1 [expr {$xm - 0.3}] $y0 [expr {$xm + 0.3}] $y1
-    }
-}
-
 load divider -quiet
 tech unlock *
 units microns

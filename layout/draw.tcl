@@ -22,6 +22,46 @@ proc via_stack {from to x y} {
     }
 }
 
+# metal3 up to TopMetal1
+proc top_stack {x y} {
+    via_stack metal3 metal5 $x $y
+    square metal5 $x $y 0.6
+    square via5 $x $y 0.31
+    square metal6 $x $y 0.9
+}
+
+# substrate tie of the resistor arrays, in plain p+ diffusion
+proc tap_strip {xa ya xb yb} {
+    lassign [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]] x0 y0 x1 y1
+    rect psd $x0 $y0 $x1 $y1
+    if {$x1 - $x0 > $y1 - $y0} {
+        set ym [expr {($y0 + $y1) / 2.0}]
+        rect psc [expr {$x0 + 0.2}] [expr {$ym - 0.15}] [expr {$x1 - 0.2}] [expr {$ym + 0.15}]
+        rect metal1 $x0 [expr {$ym - 0.3}] $x1 [expr {$ym + 0.3}]
+    } else {
+        set xm [expr {($x0 + $x1) / 2.0}]
+        rect psc [expr {$xm - 0.15}] [expr {$y0 + 0.2}] [expr {$xm + 0.15}] [expr {$y1 - 0.2}]
+        rect metal1 [expr {$xm - 0.3}] $y0 [expr {$xm + 0.3}] $y1
+    }
+}
+
+# tie for the high-voltage devices, n or p, horizontal or vertical
+proc tap {kind xa ya xb yb} {
+    lassign [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]] x0 y0 x1 y1
+    set diff [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
+    set cont [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
+    rect $diff $x0 $y0 $x1 $y1
+    if {$x1 - $x0 > $y1 - $y0} {
+        set ym [expr {($y0 + $y1) / 2.0}]
+        rect $cont [expr {$x0 + 0.2}] [expr {$ym - 0.15}] [expr {$x1 - 0.2}] [expr {$ym + 0.15}]
+        rect metal1 $x0 [expr {$ym - 0.3}] $x1 [expr {$ym + 0.3}]
+    } else {
+        set xm [expr {($x0 + $x1) / 2.0}]
+        rect $cont [expr {$xm - 0.15}] [expr {$y0 + 0.2}] [expr {$xm + 0.15}] [expr {$y1 - 0.2}]
+        rect metal1 [expr {$xm - 0.3}] $y0 [expr {$xm + 0.3}] $y1
+    }
+}
+
 # The kit's generators draw at the origin of the cell being edited, so each size is drawn once in a
 # cell of its own and placed as an instance centred on (x, y). The sourcing script names its own cell in
 # top_cell, which is loaded again after each drawing.

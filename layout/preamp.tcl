@@ -168,23 +168,6 @@ proc track_wire {chan net x0 x1} {
     rect metal3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
 }
 
-# tap strip: diffusion, contact and metal1, horizontal or vertical
-proc tap {kind xa ya xb yb} {
-    lassign [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]] x0 y0 x1 y1
-    set diff [expr {$kind eq "n" ? "hvnsd" : "hvpsd"}]
-    set cont [expr {$kind eq "n" ? "hvnsc" : "hvpsc"}]
-    rect $diff $x0 $y0 $x1 $y1
-    if {$x1 - $x0 > $y1 - $y0} {
-        set ym [expr {($y0 + $y1) / 2.0}]
-        rect $cont [expr {$x0 + 0.2}] [expr {$ym - 0.15}] [expr {$x1 - 0.2}] [expr {$ym + 0.15}]
-        rect metal1 $x0 [expr {$ym - 0.3}] $x1 [expr {$ym + 0.3}]
-    } else {
-        set xm [expr {($x0 + $x1) / 2.0}]
-        rect $cont [expr {$xm - 0.15}] [expr {$y0 + 0.2}] [expr {$xm + 0.15}] [expr {$y1 - 0.2}]
-        rect metal1 [expr {$xm - 0.3}] $y0 [expr {$xm + 0.3}] $y1
-    }
-}
-
 # horizontal strip carried up to metal3, used as a supply track
 proc rail {kind x0 y x1} {
     tap $kind $x0 [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
