@@ -28,7 +28,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | kit
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
-gds: build/gds/preamp.gds build/gds/divider.gds build/gds/filters.gds
+gds: build/gds/preamp.gds build/gds/divider.gds build/gds/filters.gds build/gds/divider_io.gds
 
 # Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so fix_rhigh.py adds them to the raw GDS
 build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/fix_rhigh.py | kit
@@ -39,12 +39,13 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/fix_rhigh.py | kit
 	$(KLAYOUT) -rd source=$@.raw -rd target=$@ -r layout/fix_rhigh.py
 	rm -f $@.raw
 
-picture: doc/preamp_layout.png doc/divider_layout.png doc/filters_layout.png
+picture: doc/preamp_layout.png doc/divider_layout.png doc/filters_layout.png doc/divider_io_layout.png
 
 # width and height in pixels, near each cell's aspect ratio
 PICTURE_SIZE_preamp := 1800 640
 PICTURE_SIZE_divider := 1200 820
 PICTURE_SIZE_filters := 1200 750
+PICTURE_SIZE_divider_io := 1200 720
 
 doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd width=$(word 1,$(PICTURE_SIZE_$*)) -rd height=$(word 2,$(PICTURE_SIZE_$*)) -r layout/plot.py
