@@ -36,7 +36,7 @@ set track_pitch 1.0
 set margin 0.7          ;# poly end to the nearest track
 
 # SIZES OUTSIDE THE ARRAY, as in the schematic
-set size [dict create CT {w 36.5 l 36.5} CB {w 66.55 l 66.55} CK {w 2.6 l 2.6} RK {w 0.5 l 68 segments 4}]
+set size [dict create CT {w 36.5 l 36.5} CB {w 64.3 l 64.3} CK {w 2.6 l 2.6} RK {w 0.5 l 68 segments 4}]
 set switch {w 7 l 0.45 nf 8 guard 0 topc 1 botc 0 viagate 0 doports 0}
 set mh {w 10 l 0.45 nf 8 guard 0 topc 1 botc 0 viagate 0 doports 0}
 # Driver rows top down, {name gate drain}, each a single device with its source on the rail at its right end.

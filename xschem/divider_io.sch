@@ -530,8 +530,8 @@ T {C_T, 36.5 um square, 2.0 pF, bottom plate on VMON} 2300 -2640 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 -2500 0 0 {name=CT model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -2530 0 0 {name=l117 lab=TAP}
 C {lab_pin.sym} 2300 -2470 0 0 {name=l118 lab=VMON}
-T {C_B, 66.55 um square, bottom plate on VSS: C_T / (C_T + C_B + the tap's other loads) set to 102.0 % of the DC ratio at code 0 and tt on the extracted divider_io (tap_io bench, signoff run signoff/divider_io.toml on commit 8f3816e)} 2300 -2380 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 -2250 0 0 {name=CB model=cap_cmim w=66.55e-6 l=66.55e-6 m=1 spiceprefix=X}
+T {C_B, 64.3 um square, bottom plate on VSS: the tap overcompensated to 107.0 % of the DC ratio at code 0 and tt on the extracted divider_io, because the switch gates sag the transfer near 0.6 MHz and the step row at ss_cold needs the margin (tap_io and step_io benches, Design failures)} 2300 -2380 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -2250 0 0 {name=CB model=cap_cmim w=64.3e-6 l=64.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -2280 0 0 {name=l119 lab=TAP}
 C {lab_pin.sym} 2300 -2220 0 0 {name=l120 lab=VSS}
 T {C_K, 2.6 um square, about 10 fF: KICK moves TAP by the resistive hysteresis step, 3.6 mV (17 mV at the pin)} 2300 -2130 0 0 0.3 0.3 {}
