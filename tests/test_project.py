@@ -9,6 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 PORTS = {
     "divider": "VMON TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 BOR KICK VSS",
+    "divider_io": "VMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 BOR KICK VDD VBN VSS TAP",
     "filters": "INP INN INP_LP INN_LP CTRLP CTRLN GATEP GATEN VSS",
     "preamp": "VDD VSS INP INN INP_LP INN_LP OUTP OUTN CTRLP GATEP CTRLN GATEN VBS VBP",
     "comparator": "VDD VSS INP INN OUT VBP VBN",
@@ -68,7 +69,7 @@ def test_symbol_pins_follow_the_schematic(cell):
 
 
 def test_no_multiplier_on_our_own_cells():
-    own = {*PORTS, "reuvmon"}
+    own = {*PORTS, "reuvmon", "reuvmon_io"}
     for path in [*ROOT.glob("spice/*.spice"), *ROOT.glob("benches/*.sp"), *ROOT.glob("benches/*.inc")]:
         for line in path.read_text().splitlines():
             words = [word for word in line.split() if "=" not in word]
