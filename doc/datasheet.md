@@ -124,3 +124,36 @@ The divider takes 14565 um2. Its 96 rhigh units of one width stand in six rows o
 ![filters layout](filters_layout.png)
 
 The filters take 5997 um2. The tap and reference halves are mirror images: R_LP as 13 rppd segments of 30 um and R_G as 10 of 29 um, each with its MIM next to it. INP_LP and INN_LP extract at 4.82 fF each (3.96 fF to VSS), and GATEP and GATEN at 6.10 fF each, from the same run.
+
+## reuvmon_io, the trimmed variant for the 3.3 V I/O rail
+
+reuvmon_io watches a 3.3 V I/O rail at VMON and pulls NBOR low when the rail falls below 2.90 V, with about 30 mV of hysteresis. It uses every leaf of reuvmon but the divider. divider_io brings 2.90 V to the same 0.600 V tap (ratio 0.2066 at code 0), so the preamplifier, the comparator and everything after them work as in reuvmon. The falling trip is trimmed by a static five-bit code, so that every trimmed part trips within 0.5 % of 2.90 V and releases below the rail's 2.97 V minimum. VMON may be a rail of its own or VDD itself.
+
+### Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V, or VMON itself |
+| VSS | ground | |
+| VMON | input | the monitored I/O rail, about 590 kOhm to VSS (5.6 uA at 3.3 V) |
+| VREF | input | 0.600 V reference, as on reuvmon |
+| NBOR | output | low during brown-out, during power-up and while VREF is lost, CMOS to VDD |
+| TRIM0 to TRIM4 | input | trim code at VDD levels, two's complement from -16 (10000) to +15 (01111), TRIM4 the sign. Each pin has a pull-down of about 0.09 uA (tt, 3.3 V), so a floating pin reads 0. |
+
+The code must be valid before NBOR first rises, and must not be cleared by NBOR. A fuse or OTP block that reads 00000 until the chip leaves reset is allowed, because 00000 is the untrimmed nominal and a working code. The IP holds no state of its own, so the code is read continuously. A register on the 1.2 V core rail must not hold it, since that rail is the one that browns out.
+
+### Trim
+
+Each bit switches a binary-weighted segment of rhigh units directly above the tap. Bits 0 to 3 add their segment when set. Bit 4 shorts a segment of 16 steps when set, which gives the two's complement. Each code step raises the falling trip by about 0.155 % (4.5 mV). The switches are sg13_hv NMOS of 49 Ohm at ff_hot with VDD at 2.9 V, under a tenth of a step. Their gates are driven through long-channel inverters of about 0.5 MOhm, so above a few MHz each gate follows its channel and the switch does not load the tap.
+
+Production trims at one temperature. For each part, the untrimmed trip is measured at 27 C, the code that puts the falling trip nearest 2.90 V is read from the step of about 0.155 % a code, and a confirming measurement moves the code by one where the trip is more than half a step off. The trim_io bench does exactly that on each mismatch sample, then holds the code and measures the trip at the corner's temperature.
+
+### Operating conditions
+
+| parameter | value |
+|---|---|
+| supply | 3.0 to 3.6 V, or VMON tied to VDD |
+| temperature | -40 to 125 C |
+| VMON | up to 3.6 V, with up to 1.0 V peak of conducted RF when VMON is separate from VDD |
+| VREF | 0.600 V through at most 1 kOhm |
+| NBOR load | 1 pF in every testbench |
