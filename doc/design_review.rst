@@ -244,6 +244,53 @@ to 20 concern the I/O variant and are entered with it.
        run. Over 30 samples a corner the highest level is at most 0.504 V at
        3 sigma.
      - reflevel row (30 samples, 3 sigma, every corner); refcheck row
+   * - 17
+     - I/O variant at 2.93 V with 30 +/- 10 mV of hysteresis: a part trimmed
+       to the +0.5 % edge would release at up to 2.985 V, above the rail's
+       2.97 V minimum, so a rail that dips and settles in its range would keep
+       NBOR low.
+     - serious
+     - Falling trip 2.90 V, so the worst release is 2.955 V. Every sample of
+       the trim_io bench, trimmed, takes the pin from 3.3 V to 2.8 V and back
+       to 2.97 V. NBOR goes low and is back within 0.75 to 0.79 us at tt over
+       30 samples (CI run of commit 90a733b, extracted RF path).
+     - dip_and_return row (30 trimmed samples, every corner)
+   * - 18
+     - A fuse block reads 00000 until the chip leaves reset, and reset is
+       NBOR. With 00000 at an end of the range the part would never release
+       or would pulse reset, and a floating TRIM pin would leave a switch
+       undefined.
+     - serious
+     - Two's complement code with 00000 at the untrimmed nominal, a pull-down
+       of about 0.09 uA on every TRIM pin (w=0.5u l=20u on VBN), and the
+       datasheet's rule that the code is valid before NBOR first rises and is
+       not cleared by NBOR. With the code loaded 2 us after NBOR first rises
+       and the pin at 2.95 V, NBOR rises once and settles low for +15 and
+       high for -16 at every corner.
+     - code_after_reset row (codes +15 and -16, every corner)
+   * - 19
+     - Trim switches of the M_H size against a 0.15 % step of a 240 kOhm
+       divider would give steps of 0.09 to 0.34 %, a backward step in R_B and
+       a trimmed part moving by about 0.6 % by 125 C.
+     - serious
+     - divider_io is 587 kOhm at tt, with the five segments in R_T directly
+       above the tap and switches of w=56u (49 Ohm at ff_hot with VDD at
+       2.9 V, under a tenth of the 545 Ohm step there). The steps read 0.149
+       to 0.164 % at tt and 0.144 to 0.180 % at ff_hot, the range -2.48 to
+       +2.32 %, and 30 trimmed samples stay within 2.8958 to 2.9038 V at
+       3 sigma at tt (CI run of commit 90a733b).
+     - trim step and range rows (tt, ff_hot); trimmed_trip row (30 samples,
+       every corner); planted fault trim_sign_like_others
+   * - 20
+     - CI: the plan budgeted reuvmon alone, and the trim search at 30
+       samples and three corners, the variant's other rows and the new leaf
+       configurations add about 200 CPU minutes.
+     - serious
+     - One ngspice run a trim sample (alterparam and reset keep the
+       mismatch), with transients of 44 to 89 us, and the step table in one
+       transient of 32 slots. The whole CI time of each configuration is in
+       the closing note of the variant's issue.
+     - CI time in the closing note
    * - 21
      - Trim moves only the resistive ratio, so a 0.2 % step takes the
        100 MHz pass from 98.6 % to about 95.4 % at one end of the code, and
@@ -253,8 +300,11 @@ to 20 concern the I/O variant and are entered with it.
      - The core divider is drawn and extracted, with C_B re-balanced for its
        own tap wiring, and the tap line between the leaves is carried as a
        30 fF estimate in the top level and in every deck that wires the
-       leaves by hand. The I/O divider is to be compensated to about 102 % at
-       mid-code.
+       leaves by hand. divider_io is overcompensated to about 107 % at code 0
+       (106.4 % at tt in reuvmon_io), because the switch gates sag its
+       transfer near 0.6 MHz and the step row at ss_cold needs the margin.
+       It reads 101.6 to 112.3 % at codes -16, 0 and +15 at every corner.
      - tap row on the extracted divider (divider and reuvmon
-       configurations); the I/O divider's row at codes -16, 0 and +15 and
-       the macro's tap row are not built yet and stand in the pending list
+       configurations); divider_io's row at codes -16, 0 and +15 (divider_io
+       and reuvmon_io configurations); the macro's tap row is not built yet
+       and stands in the pending list

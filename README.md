@@ -93,9 +93,28 @@ For comparison with a plain pair, the rf bench with both degeneration gates tied
 
 The Python model in `model/` runs as the command bench `model` and takes every parameter from block simulations at the corner (`doc/model.md`). Its rows above are from the run above, on the same extracted netlists. The same bench runs the rf and plain-pair benches at tt and ff_hot for the comparison. It also prints the nominal trip point and hysteresis and the trip noise, which is an estimate from .noise (191, 138 and 312 uV rms at the pin at tt, ss_cold and ff_hot). `make rf-sweep` runs the rf bench across the band and the CW level at tt and ff_hot, outside CI, and writes `doc/rf_sweep.md`.
 
-Six planted faults in `tests/faults/` are patches that signoff applies to a copy of the project. In `signoff/reuvmon.toml`, `replica_tap_input` feeds the tap-side replica the tap itself, and `kick_to_ground` wires the kick network to VSS in the divider's sheet and layout script alike. Each must fail the function row at tt. The NBOR rise delay would hide a missing kick at NBOR, so the function bench also counts the comparator's own 'good' on the quick return to 1.118 V after NBOR falls. `rf_lowpass_short` draws both input low-pass resistors at 6.5 um instead of 390 um, in the filters sheet and layout script alike, and the model's band row must fail. In the run above it fails at ss_cold only (-17.90 mV against 15 mV, with -14.12 mV at tt and -10.21 mV at ff_hot), as recorded in `doc/model.md`. Three layout faults must fail LVS in their leaf's configuration: `replica_drain_on_main` straps the tap-side replica input's drain to OUTP in the preamp, `divider_cb_on_tap3` puts C_B's top plate on TAP3 instead of TAP4, and `gate_filter_ends_swapped` swaps the ends of the reference-side gate filter in the filters' net table, so C_G hangs on CTRLN.
+Six planted faults of reuvmon in `tests/faults/` (a seventh, of reuvmon_io, is described above) are patches that signoff applies to a copy of the project. In `signoff/reuvmon.toml`, `replica_tap_input` feeds the tap-side replica the tap itself, and `kick_to_ground` wires the kick network to VSS in the divider's sheet and layout script alike. Each must fail the function row at tt. The NBOR rise delay would hide a missing kick at NBOR, so the function bench also counts the comparator's own 'good' on the quick return to 1.118 V after NBOR falls. `rf_lowpass_short` draws both input low-pass resistors at 6.5 um instead of 390 um, in the filters sheet and layout script alike, and the model's band row must fail. In the run above it fails at ss_cold only (-17.90 mV against 15 mV, with -14.12 mV at tt and -10.21 mV at ff_hot), as recorded in `doc/model.md`. Three layout faults must fail LVS in their leaf's configuration: `replica_drain_on_main` straps the tap-side replica input's drain to OUTP in the preamp, `divider_cb_on_tap3` puts C_B's top plate on TAP3 instead of TAP4, and `gate_filter_ends_swapped` swaps the ends of the reference-side gate filter in the filters' net table, so C_G hangs on CTRLN.
 
-There is no synthesised logic in reuvmon. The only gates are sg13_hv transistors in the output cell, and the kit's standard cells run from the 1.2 V rail that reuvmon judges, so there is no OpenROAD flow, and signoff reports its logic checks as not applicable for that reason. Parts and rows not built yet stand in `signoff/pending` with their reasons, and CI prints that list. They are the trimmed variant for the 3.3 V I/O rail and its divider, the macro with its LEF, and the layouts of the comparator, output, por, refcheck and bias cells.
+There is no synthesised logic in reuvmon. The only gates are sg13_hv transistors in the output cell, and the kit's standard cells run from the 1.2 V rail that reuvmon judges, so there is no OpenROAD flow, and signoff reports its logic checks as not applicable for that reason. Parts and rows not built yet stand in `signoff/pending` with their reasons, and CI prints that list. They are the macro with its LEF and the layouts of the comparator, output, por, refcheck and bias cells.
+
+## reuvmon_io, the trimmed variant for the 3.3 V I/O rail
+
+reuvmon_io watches a 3.3 V I/O rail at VMON and pulls NBOR low below 2.90 V (falling), with about 30 mV of hysteresis. A static two's-complement code on TRIM4 to TRIM0 trims the falling trip in steps of about 0.155 %, from -2.5 % at -16 to +2.3 % at +15, and 00000 is the untrimmed nominal. The code must be valid before NBOR first rises and must not be cleared by NBOR. Each TRIM pin has a weak pull-down, so a floating pin reads 0. VMON may be a rail of its own or VDD itself.
+
+The variant uses every leaf of reuvmon but the divider. `xschem/divider_io.sch` brings 2.90 V to the same 0.600 V tap with 174 rhigh units of the core divider's size, the five binary trim segments directly above the tap with their NMOS switches and drivers, R_H and M_H for the hysteresis, C_T, C_B and the kick network. It is drawn by `layout/divider_io.tcl` and passes DRC, LVS and its tap row at codes -16, 0 and +15 in `signoff/divider_io.toml`. The top level is `spice/reuvmon_io.spice` (ports VDD VSS VMON VREF NBOR TRIM0 to TRIM4), and `signoff/reuvmon_io.toml` judges the plan's rows with the preamp, the filters and divider_io extracted.
+
+The benches that both variants share are split into a thin deck per variant, which sets the pin levels and places the monitor, and a shared body (`benches/step.inc`, `powerup.inc`, `idd.inc`, `tap.inc`, `loads.inc` and `rf_drive.inc`). The variant's own benches are:
+
+| bench | what it does |
+|---|---|
+| trim_io | one ngspice run a sample: the untrimmed trip at 27 C and the corner's process, the code from the step table, up to three confirming transients, then the trimmed trip and hysteresis at the corner's temperature and a dip of the pin from 3.3 V to 2.8 V and back to 2.97 V |
+| trimstep_io | the falling trip at every code from -16 to +15 in one transient, for the step and range rows at tt and ff_hot |
+| codeload_io | TRIM at 00000 until 2 us after NBOR first rises, then +15 or -16, with the pin at 2.95 V between the two codes' trips |
+| tied_io | VMON and VDD as one node, ramped to 3.3 V, taken down through the trip to 2.8 V and returned |
+| rf_io | the rf bench at 2.90 V, 1.0 V and 2.0 V peak at 100 MHz |
+| model | `python3 -m model --variant io`, the model over 30 MHz to 1 GHz at 1.0 V peak and up to 2.0 V peak at 100 MHz |
+
+Every row of the variant is met at its corners in CI (commit 4194dd5). The trimmed trip of 30 mismatch samples stays within 2.8958 to 2.9038 V at 3 sigma at tt, against 2.8588 to 2.9311 V untrimmed, and the figures at every corner, the trim table and the trim transfer plot are in the datasheet (`doc/datasheet.md`, section reuvmon_io). The planted fault `trim_sign_like_others` drives the sign bit's switch like the other four, in the sheet and the layout script alike, and the trim step row catches it (smallest step -4.7 % at tt).
 
 ## Set-up
 
@@ -114,5 +133,5 @@ Longer runs stay outside CI and write their records into `doc/`:
 |---|---|---|
 | `make rf-sweep` | rf bench on the extracted cells at 30 MHz to 1 GHz and at 0.5 to 1.0 V peak, tt and ff_hot | `doc/rf_sweep.md` |
 | `make crossings` | every bench once at the four crossing corners of `runs/crossings.toml` | `doc/crossings.md` |
-| `make datasheet` | slow supply ramp, trip against temperature, step and power-up at tt, model at tt and ff_hot | the datasheet plots in `doc/` (installs matplotlib where it is missing) |
-| `make picture` | the built GDS of the preamp, the divider and the filters | `doc/preamp_layout.png`, `doc/divider_layout.png`, `doc/filters_layout.png` |
+| `make datasheet` | slow supply ramp, trip against temperature, step and power-up at tt, model at tt and ff_hot, reuvmon_io's trim transfer at tt and ff_hot | the datasheet plots in `doc/` (installs matplotlib where it is missing) |
+| `make picture` | the built GDS of the preamp, the divider, divider_io and the filters | `doc/preamp_layout.png`, `doc/divider_layout.png`, `doc/divider_io_layout.png`, `doc/filters_layout.png` |

@@ -135,7 +135,7 @@ reuvmon_io watches a 3.3 V I/O rail at VMON and pulls NBOR low when the rail fal
 |---|---|---|
 | VDD | supply | 3.0 to 3.6 V, or VMON itself |
 | VSS | ground | |
-| VMON | input | the monitored I/O rail, about 590 kOhm to VSS (5.6 uA at 3.3 V) |
+| VMON | input | the monitored I/O rail, about 590 kOhm to VSS (5.6 uA at 3.3 V and tt, which adds to the supply current when VMON is VDD) |
 | VREF | input | 0.600 V reference, as on reuvmon |
 | NBOR | output | low during brown-out, during power-up and while VREF is lost, CMOS to VDD |
 | TRIM0 to TRIM4 | input | trim code at VDD levels, two's complement from -16 (10000) to +15 (01111), TRIM4 the sign. Each pin has a pull-down of about 0.09 uA (tt, 3.3 V), so a floating pin reads 0. |
@@ -157,3 +157,64 @@ Production trims at one temperature. For each part, the untrimmed trip is measur
 | VMON | up to 3.6 V, with up to 1.0 V peak of conducted RF when VMON is separate from VDD |
 | VREF | 0.600 V through at most 1 kOhm |
 | NBOR load | 1 pF in every testbench |
+
+### Results
+
+The figures are from the CI run of `signoff run signoff/reuvmon_io.toml` on a clean clone of commit 90a733b, in which every row was met (its vmon_tied row stopped on a missing reason in the configuration, since mended), with the preamp, the filters and divider_io extracted and every other cell as a schematic ("extracted RF path"). In that run the mismatch rows sampled tt only. The rows now sample every corner, and the closing figures at ss_cold and ff_hot come from the CI run of commit 4194dd5 (README).
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| trimmed falling trip, mean and 3 sigma of 30 samples (V) | 2.8855 to 2.9145 | 2.8958 to 2.9038 | see README | see README | extracted RF path |
+| untrimmed falling trip at 27 C, mean and 3 sigma of 30 samples (V) | 2.842 to 2.958 | 2.8588 to 2.9311 | see README | see README | extracted RF path |
+| trim step, smallest and largest (% of the trip) | 0.134 to 0.2 | 0.149 to 0.164 | | 0.144 to 0.180 | extracted RF path |
+| trim range, code -16 and +15 against code 0 (%) | beyond -2 and +2 | -2.48, +2.32 | | -2.47, +2.29 | extracted RF path |
+| hysteresis, nominal sample, trimmed (mV) | 20 to 40 | 28.9 | 29.9 | 27.7 | extracted RF path |
+| dip to 2.8 V and return to 2.97 V, wrong NBOR states in 30 trimmed samples | 0 | 0 | see README | see README | extracted RF path |
+| NBOR release after the return to 2.97 V (us) | at most 20 | 0.75 to 0.79 | 0.90 | 0.72 | extracted RF path |
+| code loaded 2 us after NBOR first rises, +15 and -16, wrong NBOR states | 0 | 0 | 0 | 0 | extracted RF path |
+| trip shift, 1.0 V peak CW at 100 MHz (mV) | -10 to 10 | +0.39 | +0.64 | +0.27 | extracted RF path |
+| trip shift, 2.0 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.85 | +2.80 | +1.17 | extracted RF path |
+| trip shift, worst of 30 MHz to 1 GHz at 1.0 V peak (mV) | -15 to 15 | -1.05 | -0.93 | -1.05 | model |
+| trip shift, 2.0 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.31 | +1.47 | +1.09 | model |
+| tap transfer at 100 MHz, codes -16, 0, +15 (% of DC ratio) | at least 95 | 103.1, 106.4, 111.2 | 104.2, 107.5, 112.3 | 101.6, 104.9, 109.6 | extracted RF path |
+| NBOR delay after a 3.3 V to 2.7 V step (ns) | at most 500 | 300 | 472 | 183 | extracted RF path |
+| highest NBOR on the 10 us supply ramp, pin at 3.3 V (mV) | at most 400 | 1.7 | 2.1 | 1.9 | extracted RF path |
+| NBOR release after the ramp (us) | at most 20 | 5.7 | 11.2 | 1.4 | extracted RF path |
+| supply current, pin at 3.3 V (uA) | at most 40 | 29.3 | | | extracted RF path |
+
+Trim is what holds the trip. The untrimmed trip spreads with a sigma of 12.0 mV at tt (0.41 %), and 30 trimmed samples keep a sigma of 1.34 mV, most of it the half-step quantisation. Codes from -6 to +8 were chosen at tt. The model places the nominal trip at code 0 at 2.905 V with 23.0 mV of hysteresis from its DC sweeps. The trip benches read 27.7 to 29.9 mV, and reuvmon shows the same gap (`doc/model.md`).
+
+The tap is overcompensated to about 107 % at code 0, because the switch gates load the tap between the divider's resistive corner and the pole of their drivers, so the transfer sags to 88 to 98 % between about 0.1 and 3 MHz. The extra overshoot keeps the step response at ss_cold under 500 ns, where the preamplifier has to recover from 82 mV above the reference.
+
+With VMON tied to VDD, the node ramped from 0 to 3.3 V, taken down through the trip to 2.8 V at 2 mV/us and returned, NBOR has no wrong state at any corner (tied_io bench, 0 at tt, ss_cold and ff_hot in the CI run of commit 4194dd5).
+
+Falling trip against the trim code at tt (trimstep_io bench, same run as the table):
+
+| code | trip (V) | code | trip (V) |
+|---|---|---|---|
+| -16 | 2.8276 | +0 | 2.8996 |
+| -15 | 2.8321 | +1 | 2.9040 |
+| -14 | 2.8366 | +2 | 2.9085 |
+| -13 | 2.8410 | +3 | 2.9130 |
+| -12 | 2.8456 | +4 | 2.9176 |
+| -11 | 2.8500 | +5 | 2.9220 |
+| -10 | 2.8545 | +6 | 2.9265 |
+| -9 | 2.8589 | +7 | 2.9309 |
+| -8 | 2.8636 | +8 | 2.9356 |
+| -7 | 2.8680 | +9 | 2.9400 |
+| -6 | 2.8725 | +10 | 2.9445 |
+| -5 | 2.8769 | +11 | 2.9489 |
+| -4 | 2.8815 | +12 | 2.9535 |
+| -3 | 2.8859 | +13 | 2.9579 |
+| -2 | 2.8904 | +14 | 2.9624 |
+| -1 | 2.8949 | +15 | 2.9669 |
+
+![trim transfer](trim_transfer.png)
+
+The plot is written by `python3 -m model.plots --trim` from the trimstep_io runs of the same CI run, at tt and ff_hot.
+
+### Layout
+
+![divider_io layout](divider_io_layout.png)
+
+divider_io takes 24557 um2 (201.8 by 121.7 um). Its 174 rhigh units stand in nine rows of 20 with dummies at the ends, the trim segments in the row next to TAP, the five switches and their drivers beside the array and C_T, C_B and C_K to the right. With M_H off the centroids of the two legs lie within 0.03 um in x and 0.09 um in y at every code, so a gradient of 1 % per 100 um moves the trip by about 22 uV. `signoff run signoff/divider_io.toml` passes DRC, LVS and the tap row at the three codes on the extracted cell.

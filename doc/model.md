@@ -103,7 +103,7 @@ The same package models reuvmon_io as the command bench `model` of `signoff/reuv
 
 For the variant shift_worst_mv and shift_100m_mv are at 1.0 V peak, and agreement_mv compares shift_100m_mv with the rf_io bench at the same level. The bench fails when a transistor run drives the pin more than 5 % away from the model's level. The plain pair is left out, since there is no plain-pair bench for the variant and the preamp and filters are the cells of reuvmon, whose row model_plain_pair already checks the rectification terms. The variant's configuration judges shift_worst_mv in the row rf_band_model (-15 to 15 mV) and shift_2v_mv in the stretch row rf_2v_model (-10 to 10 mV).
 
-The figures below are from `signoff sim signoff/reuvmon_io.toml model --corner X`, one corner a run, on the code of commit 58805f3, outside CI. The preamp and filters are extracted, and divider_io, the comparator and the bias cell are schematics, since divider_io is not drawn yet.
+The figures below are from `signoff sim signoff/reuvmon_io.toml model --corner X`, one corner a run, on the code of commit 58805f3, outside CI. The preamp and filters are extracted, and divider_io, the comparator and the bias cell are schematics, as the runs were made before divider_io was drawn. The datasheet gives the model rows of the CI run on the extracted divider_io.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
