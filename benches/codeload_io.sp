@@ -41,8 +41,8 @@ let half = v(vdd)[last] / 2
 let expect_high = v(expect)[last]
 let high = v(nbor) gt half
 let edges = high[1,last] - high[0,last - 1]
-let rises = mean(edges gt 0.5) * last
-let falls = mean(edges lt -0.5) * last
+let rises = floor(mean(edges gt 0.5) * last + 0.5)
+let falls = floor(mean(edges lt -0.5) * last + 0.5)
 
 * ERRORS
 * One for no rise, one for each rise after the first, one for NBOR above 0.4 V on the ramp, one for
@@ -51,7 +51,7 @@ let falls = mean(edges lt -0.5) * last
 * is empty and the missing rise is the error.
 let first_rise_at = vecmin(time[1,last] + (edges lt 0.5) * 1)
 let settled = time[1,last] ge (first_rise_at + 4u)
-let settled_edges = mean(settled * (abs(edges) gt 0.5)) * last
+let settled_edges = floor(mean(settled * (abs(edges) gt 0.5)) * last + 0.5)
 meas tran ramp_peak_v max v(nbor) from=0 to=10u
 let final_v = v(nbor)[last]
 let final_wrong = (expect_high gt 0.5) * (final_v lt v(vdd)[last] - 0.4) + (expect_high lt 0.5) * (final_v gt 0.4)

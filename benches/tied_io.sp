@@ -32,8 +32,9 @@ tran 10n 580u 0 100n
 let last = length(time) - 1
 let high = v(nbor_over_half) gt 0
 let edges = high[1,last] - high[0,last - 1]
-let rises = mean(edges gt 0.5) * last
-let falls = mean(edges lt -0.5) * last
+* A count taken as a mean times a length is rounded, since it can miss an integer by 1e-16.
+let rises = floor(mean(edges gt 0.5) * last + 0.5)
+let falls = floor(mean(edges lt -0.5) * last + 0.5)
 
 * CHECKPOINTS
 * NBOR must stay under 0.4 V on the ramp, be high from 20 us after the ramp until the node falls

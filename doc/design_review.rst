@@ -252,8 +252,8 @@ to 20 concern the I/O variant and are entered with it.
      - serious
      - Falling trip 2.90 V, so the worst release is 2.955 V. Every sample of
        the trim_io bench, trimmed, takes the pin from 3.3 V to 2.8 V and back
-       to 2.97 V. NBOR goes low and is back within 0.75 to 0.79 us at tt over
-       30 samples (CI run of commit 90a733b, extracted RF path).
+       to 2.97 V. NBOR goes low and is back within 0.73 to 0.90 us over 30
+       samples at every corner (CI run of commit 4194dd5, extracted RF path).
      - dip_and_return row (30 trimmed samples, every corner)
    * - 18
      - A fuse block reads 00000 until the chip leaves reset, and reset is
@@ -277,8 +277,8 @@ to 20 concern the I/O variant and are entered with it.
        above the tap and switches of w=56u (49 Ohm at ff_hot with VDD at
        2.9 V, under a tenth of the 545 Ohm step there). The steps read 0.149
        to 0.164 % at tt and 0.144 to 0.180 % at ff_hot, the range -2.48 to
-       +2.32 %, and 30 trimmed samples stay within 2.8958 to 2.9038 V at
-       3 sigma at tt (CI run of commit 90a733b).
+       +2.32 %, and 30 trimmed samples stay within 2.8955 to 2.9047 V at
+       3 sigma at every corner (CI run of commit 4194dd5).
      - trim step and range rows (tt, ff_hot); trimmed_trip row (30 samples,
        every corner); planted fault trim_sign_like_others
    * - 20

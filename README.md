@@ -114,7 +114,7 @@ The benches that both variants share are split into a thin deck per variant, whi
 | rf_io | the rf bench at 2.90 V, 1.0 V and 2.0 V peak at 100 MHz |
 | model | `python3 -m model --variant io`, the model over 30 MHz to 1 GHz at 1.0 V peak and up to 2.0 V peak at 100 MHz |
 
-Every row of the variant is met at its corners in CI (commit 4194dd5). The trimmed trip of 30 mismatch samples stays within 2.8958 to 2.9038 V at 3 sigma at tt, against 2.8588 to 2.9311 V untrimmed, and the figures at every corner, the trim table and the trim transfer plot are in the datasheet (`doc/datasheet.md`, section reuvmon_io). The planted fault `trim_sign_like_others` drives the sign bit's switch like the other four, in the sheet and the layout script alike, and the trim step row catches it (smallest step -4.7 % at tt).
+The trimmed trip of 30 mismatch samples stays within 2.8955 to 2.9047 V at 3 sigma at every corner, against 2.8584 to 2.9320 V untrimmed (CI run of commit 4194dd5, extracted RF path), and the figures at every corner, the trim table and the trim transfer plot are in the datasheet (`doc/datasheet.md`, section reuvmon_io). The planted fault `trim_sign_like_others` drives the sign bit's switch like the other four, in the sheet and the layout script alike, and the trim step row catches it (smallest step -4.7 % at tt).
 
 ## Set-up
 

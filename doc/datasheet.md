@@ -160,17 +160,17 @@ Production trims at one temperature. For each part, the untrimmed trip is measur
 
 ### Results
 
-The figures are from the CI run of `signoff run signoff/reuvmon_io.toml` on a clean clone of commit 90a733b, in which every row was met (its vmon_tied row stopped on a missing reason in the configuration, since mended), with the preamp, the filters and divider_io extracted and every other cell as a schematic ("extracted RF path"). In that run the mismatch rows sampled tt only. The rows now sample every corner, and the closing figures at ss_cold and ff_hot come from the CI run of commit 4194dd5 (README).
+The figures are from the CI run of `signoff run signoff/reuvmon_io.toml` on a clean clone of commit 4194dd5, with the preamp, the filters and divider_io extracted and every other cell as a schematic ("extracted RF path"). Every row was met there but vmon_tied at ss_cold, whose error count read 3e-16 because the bench took a count as a mean times a length. The count is rounded since (Design failures), and the bench reads 0 at every corner (`signoff sim` on the commit that rounds it).
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| trimmed falling trip, mean and 3 sigma of 30 samples (V) | 2.8855 to 2.9145 | 2.8958 to 2.9038 | see README | see README | extracted RF path |
-| untrimmed falling trip at 27 C, mean and 3 sigma of 30 samples (V) | 2.842 to 2.958 | 2.8588 to 2.9311 | see README | see README | extracted RF path |
+| trimmed falling trip, mean and 3 sigma of 30 samples (V) | 2.8855 to 2.9145 | 2.8958 to 2.9038 | 2.8955 to 2.9040 | 2.8957 to 2.9047 | extracted RF path |
+| untrimmed falling trip at 27 C, mean and 3 sigma of 30 samples (V) | 2.842 to 2.958 | 2.8588 to 2.9311 | 2.8592 to 2.9307 | 2.8584 to 2.9320 | extracted RF path |
 | trim step, smallest and largest (% of the trip) | 0.134 to 0.2 | 0.149 to 0.164 | | 0.144 to 0.180 | extracted RF path |
 | trim range, code -16 and +15 against code 0 (%) | beyond -2 and +2 | -2.48, +2.32 | | -2.47, +2.29 | extracted RF path |
 | hysteresis, nominal sample, trimmed (mV) | 20 to 40 | 28.9 | 29.9 | 27.7 | extracted RF path |
-| dip to 2.8 V and return to 2.97 V, wrong NBOR states in 30 trimmed samples | 0 | 0 | see README | see README | extracted RF path |
-| NBOR release after the return to 2.97 V (us) | at most 20 | 0.75 to 0.79 | 0.90 | 0.72 | extracted RF path |
+| dip to 2.8 V and return to 2.97 V, wrong NBOR states in 30 trimmed samples | 0 | 0 | 0 | 0 | extracted RF path |
+| NBOR release after the return to 2.97 V (us) | at most 20 | 0.75 to 0.79 | 0.84 to 0.90 | 0.73 to 0.77 | extracted RF path |
 | code loaded 2 us after NBOR first rises, +15 and -16, wrong NBOR states | 0 | 0 | 0 | 0 | extracted RF path |
 | trip shift, 1.0 V peak CW at 100 MHz (mV) | -10 to 10 | +0.39 | +0.64 | +0.27 | extracted RF path |
 | trip shift, 2.0 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.85 | +2.80 | +1.17 | extracted RF path |
@@ -182,11 +182,11 @@ The figures are from the CI run of `signoff run signoff/reuvmon_io.toml` on a cl
 | NBOR release after the ramp (us) | at most 20 | 5.7 | 11.2 | 1.4 | extracted RF path |
 | supply current, pin at 3.3 V (uA) | at most 40 | 29.3 | | | extracted RF path |
 
-Trim is what holds the trip. The untrimmed trip spreads with a sigma of 12.0 mV at tt (0.41 %), and 30 trimmed samples keep a sigma of 1.34 mV, most of it the half-step quantisation. Codes from -6 to +8 were chosen at tt. The model places the nominal trip at code 0 at 2.905 V with 23.0 mV of hysteresis from its DC sweeps. The trip benches read 27.7 to 29.9 mV, and reuvmon shows the same gap (`doc/model.md`).
+Trim is what holds the trip. The untrimmed trip spreads with a sigma of 12.0 mV at tt (0.41 %), and 30 trimmed samples keep a sigma of 1.34 mV, most of it the half-step quantisation. Codes from -6 to +8 were chosen at tt and ff_hot and from -5 to +7 at ss_cold, and the trimmed sigma is 1.41 mV at ss_cold and 1.49 mV at ff_hot, where the code found at 27 C holds at -40 and 125 C. The model places the nominal trip at code 0 at 2.905 V with 23.0 mV of hysteresis from its DC sweeps. The trip benches read 27.7 to 29.9 mV, and reuvmon shows the same gap (`doc/model.md`).
 
 The tap is overcompensated to about 107 % at code 0, because the switch gates load the tap between the divider's resistive corner and the pole of their drivers, so the transfer sags to 88 to 98 % between about 0.1 and 3 MHz. The extra overshoot keeps the step response at ss_cold under 500 ns, where the preamplifier has to recover from 82 mV above the reference.
 
-With VMON tied to VDD, the node ramped from 0 to 3.3 V, taken down through the trip to 2.8 V at 2 mV/us and returned, NBOR has no wrong state at any corner (tied_io bench, 0 at tt, ss_cold and ff_hot in the CI run of commit 4194dd5).
+With VMON tied to VDD, the node ramped from 0 to 3.3 V, taken down through the trip to 2.8 V at 2 mV/us and returned, NBOR has no wrong state at any corner (tied_io bench, `signoff sim` at tt, ss_cold and ff_hot on the commit that rounds its counts).
 
 Falling trip against the trim code at tt (trimstep_io bench, same run as the table):
 

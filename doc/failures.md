@@ -96,3 +96,4 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **Leg centroids 0.24 um apart in y.** R_H is a cluster of three units at the left end of row 3, so its lower pads reach the ring through the dummies' ties, and the other rows must make up for it. The first pattern left the two legs 0.17 um apart in x and 0.24 um in y with M_H off. Moving B units between rows changes the y centroid in steps of about 0.16 um only, so the final pattern trades the state with M_H on (0.38 um in x) for the one that sets the falling trip (0.03 um in x and 0.09 um in y, about 22 uV at the pin for a gradient of 1 % per 100 um). The check in the layout script reports both states at every trim code.
 - **Tap transfer 102.8 % at code 0 with the sheet's C_B.** The 66.2 um C_B was set on the schematic. The extracted cell adds 46 fF of wiring on TAP, and the tap_io bench read 102.77 % at tt (`signoff sim signoff/divider_io.toml tap_io --corner tt --at code=0`, the layout of commit 8f3816e with C_B at 66.2 um). Fix: C_B at 66.55 um on a side in the sheet and the layout script, which reads 102.0 % at tt and 97.6 % at the lowest point, ff_hot and code -16 (`signoff run signoff/divider_io.toml` on commit 8f3816e).
 - **Step response 486 ns at ss_cold against 500 ns.** With the tap compensated to about 103 % at code 0 the step_io bench read 486 ns at ss_cold (schematic divider_io, extracted preamp and filters). The tap steps fully within 50 ns, and most of the delay is the preamplifier's recovery from 82 mV above the reference to 43 mV below, since 3.3 V puts the tap further above its trip than 1.2 V does on reuvmon. The switch gates also load the tap between the divider's resistive corner and the gate drivers' pole, so the transfer sags to 85 to 89 % near 0.6 MHz. Fix: C_B at 64.3 um on a side, which overcompensates the tap to 107.0 % at code 0 and tt (103.7 % at code -16 and ff_hot, 112.9 % at most), and the step reads 472 ns at ss_cold, 300 ns at tt and 183 ns at ff_hot on the extracted divider_io (`signoff run signoff/divider_io.toml` and `signoff sim signoff/reuvmon_io.toml step_io` on the working tree after commit 5346c5b).
+- **An error count of 3e-16 in the tied_io bench.** The bench counted NBOR's edges as the mean of an edge vector times its length, which at ss_cold came to 2 plus 3e-16 and failed the vmon_tied row in CI (commit 4194dd5) with no wrong state. Fix: the counts in tied_io and codeload_io are rounded to whole numbers.
