@@ -253,7 +253,7 @@ to 20 concern the I/O variant and are entered with it.
      - Falling trip 2.90 V, so the worst release is 2.955 V. Every sample of
        the trim_io bench, trimmed, takes the pin from 3.3 V to 2.8 V and back
        to 2.97 V. NBOR goes low and is back within 0.73 to 0.90 us over 30
-       samples at every corner (CI run of commit 4194dd5, extracted RF path).
+       samples at every corner (CI run of commit 94d1b56, extracted RF path).
      - dip_and_return row (30 trimmed samples, every corner)
    * - 18
      - A fuse block reads 00000 until the chip leaves reset, and reset is
@@ -278,7 +278,7 @@ to 20 concern the I/O variant and are entered with it.
        2.9 V, under a tenth of the 545 Ohm step there). The steps read 0.149
        to 0.164 % at tt and 0.144 to 0.180 % at ff_hot, the range -2.48 to
        +2.32 %, and 30 trimmed samples stay within 2.8955 to 2.9047 V at
-       3 sigma at every corner (CI run of commit 4194dd5).
+       3 sigma at every corner (CI run of commit 94d1b56).
      - trim step and range rows (tt, ff_hot); trimmed_trip row (30 samples,
        every corner); planted fault trim_sign_like_others
    * - 20
@@ -288,9 +288,10 @@ to 20 concern the I/O variant and are entered with it.
      - serious
      - One ngspice run a trim sample (alterparam and reset keep the
        mismatch), with transients of 44 to 89 us, and the step table in one
-       transient of 32 slots. The whole CI time of each configuration is in
-       the closing note of the variant's issue.
-     - CI time in the closing note
+       transient of 32 slots. The CI run of commit 94d1b56 took 50.9 minutes
+       on 8 cores and 285 CPU minutes: reuvmon 24.2 minutes, reuvmon_io
+       25.5 minutes, the four drawn leaves under a minute together.
+     - CI time of each configuration, recorded with each change
    * - 21
      - Trim moves only the resistive ratio, so a 0.2 % step takes the
        100 MHz pass from 98.6 % to about 95.4 % at one end of the code, and

@@ -93,7 +93,7 @@ For comparison with a plain pair, the rf bench with both degeneration gates tied
 
 The Python model in `model/` runs as the command bench `model` and takes every parameter from block simulations at the corner (`doc/model.md`). Its rows above are from the run above, on the same extracted netlists. The same bench runs the rf and plain-pair benches at tt and ff_hot for the comparison. It also prints the nominal trip point and hysteresis and the trip noise, which is an estimate from .noise (191, 138 and 312 uV rms at the pin at tt, ss_cold and ff_hot). `make rf-sweep` runs the rf bench across the band and the CW level at tt and ff_hot, outside CI, and writes `doc/rf_sweep.md`.
 
-Six planted faults of reuvmon in `tests/faults/` (a seventh, of reuvmon_io, is described above) are patches that signoff applies to a copy of the project. In `signoff/reuvmon.toml`, `replica_tap_input` feeds the tap-side replica the tap itself, and `kick_to_ground` wires the kick network to VSS in the divider's sheet and layout script alike. Each must fail the function row at tt. The NBOR rise delay would hide a missing kick at NBOR, so the function bench also counts the comparator's own 'good' on the quick return to 1.118 V after NBOR falls. `rf_lowpass_short` draws both input low-pass resistors at 6.5 um instead of 390 um, in the filters sheet and layout script alike, and the model's band row must fail. In the run above it fails at ss_cold only (-17.90 mV against 15 mV, with -14.12 mV at tt and -10.21 mV at ff_hot), as recorded in `doc/model.md`. Three layout faults must fail LVS in their leaf's configuration: `replica_drain_on_main` straps the tap-side replica input's drain to OUTP in the preamp, `divider_cb_on_tap3` puts C_B's top plate on TAP3 instead of TAP4, and `gate_filter_ends_swapped` swaps the ends of the reference-side gate filter in the filters' net table, so C_G hangs on CTRLN.
+Six planted faults of reuvmon in `tests/faults/` (a seventh, of reuvmon_io, is described below) are patches that signoff applies to a copy of the project. In `signoff/reuvmon.toml`, `replica_tap_input` feeds the tap-side replica the tap itself, and `kick_to_ground` wires the kick network to VSS in the divider's sheet and layout script alike. Each must fail the function row at tt. The NBOR rise delay would hide a missing kick at NBOR, so the function bench also counts the comparator's own 'good' on the quick return to 1.118 V after NBOR falls. `rf_lowpass_short` draws both input low-pass resistors at 6.5 um instead of 390 um, in the filters sheet and layout script alike, and the model's band row must fail. In the run above it fails at ss_cold only (-17.90 mV against 15 mV, with -14.12 mV at tt and -10.21 mV at ff_hot), as recorded in `doc/model.md`. Three layout faults must fail LVS in their leaf's configuration: `replica_drain_on_main` straps the tap-side replica input's drain to OUTP in the preamp, `divider_cb_on_tap3` puts C_B's top plate on TAP3 instead of TAP4, and `gate_filter_ends_swapped` swaps the ends of the reference-side gate filter in the filters' net table, so C_G hangs on CTRLN.
 
 There is no synthesised logic in reuvmon. The only gates are sg13_hv transistors in the output cell, and the kit's standard cells run from the 1.2 V rail that reuvmon judges, so there is no OpenROAD flow, and signoff reports its logic checks as not applicable for that reason. Parts and rows not built yet stand in `signoff/pending` with their reasons, and CI prints that list. They are the macro with its LEF and the layouts of the comparator, output, por, refcheck and bias cells.
 
@@ -114,7 +114,7 @@ The benches that both variants share are split into a thin deck per variant, whi
 | rf_io | the rf bench at 2.90 V, 1.0 V and 2.0 V peak at 100 MHz |
 | model | `python3 -m model --variant io`, the model over 30 MHz to 1 GHz at 1.0 V peak and up to 2.0 V peak at 100 MHz |
 
-The trimmed trip of 30 mismatch samples stays within 2.8955 to 2.9047 V at 3 sigma at every corner, against 2.8584 to 2.9320 V untrimmed (CI run of commit 4194dd5, extracted RF path), and the figures at every corner, the trim table and the trim transfer plot are in the datasheet (`doc/datasheet.md`, section reuvmon_io). The planted fault `trim_sign_like_others` drives the sign bit's switch like the other four, in the sheet and the layout script alike, and the trim step row catches it (smallest step -4.7 % at tt).
+The trimmed trip of 30 mismatch samples stays within 2.8955 to 2.9047 V at 3 sigma at every corner, against 2.8584 to 2.9320 V untrimmed (CI run of commit 94d1b56, extracted RF path), and the figures at every corner, the trim table and the trim transfer plot are in the datasheet (`doc/datasheet.md`, section reuvmon_io). The planted fault `trim_sign_like_others` drives the sign bit's switch like the other four, in the sheet and the layout script alike, and the trim step row catches it (smallest step -4.7 % at tt).
 
 ## Set-up
 

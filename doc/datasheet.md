@@ -160,7 +160,7 @@ Production trims at one temperature. For each part, the untrimmed trip is measur
 
 ### Results
 
-The figures are from the CI run of `signoff run signoff/reuvmon_io.toml` on a clean clone of commit 4194dd5, with the preamp, the filters and divider_io extracted and every other cell as a schematic ("extracted RF path"). Every row was met there but vmon_tied at ss_cold, whose error count read 3e-16 because the bench took a count as a mean times a length. The count is rounded since (Design failures), and the bench reads 0 at every corner (`signoff sim` on the commit that rounds it).
+The figures are from the CI run of `signoff run signoff/reuvmon_io.toml` on a clean clone of commit 94d1b56, which ended in SIGNOFF PASS, with the preamp, the filters and divider_io extracted and every other cell as a schematic ("extracted RF path").
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -186,7 +186,7 @@ Trim is what holds the trip. The untrimmed trip spreads with a sigma of 12.0 mV 
 
 The tap is overcompensated to about 107 % at code 0, because the switch gates load the tap between the divider's resistive corner and the pole of their drivers, so the transfer sags to 88 to 98 % between about 0.1 and 3 MHz. The extra overshoot keeps the step response at ss_cold under 500 ns, where the preamplifier has to recover from 82 mV above the reference.
 
-With VMON tied to VDD, the node ramped from 0 to 3.3 V, taken down through the trip to 2.8 V at 2 mV/us and returned, NBOR has no wrong state at any corner (tied_io bench, `signoff sim` at tt, ss_cold and ff_hot on the commit that rounds its counts).
+With VMON tied to VDD, the node ramped from 0 to 3.3 V, taken down through the trip to 2.8 V at 2 mV/us and returned, NBOR has no wrong state at any corner (tied_io bench in the same run).
 
 Falling trip against the trim code at tt (trimstep_io bench, same run as the table):
 
