@@ -67,6 +67,8 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **ngspice has no sum() for vectors.** The first burst deck stopped at the crossing count. The count and the wrong time use mean() times length() instead.
 - **The quick return in the function bench did not catch a missing kick network.** The pin stepped back to 1.118 V at a fixed time, 0.7 us after NBOR fell, when the resistive hysteresis had already settled, so the bench read no error at tt with C_K cut away. Fix: a latch in the bench times the return from the NBOR edge (about 40 ns after it). With C_K cut away NBOR then rises again and the bench counts one error, and the planted fault kick_to_ground keeps that case in CI.
 - **The rise delay hid a missing kick network.** With the NBOR rise delay in the output cell, the planted fault kick_to_ground no longer failed the function bench (CI on commit 079dbd8). With C_K's far end on VSS the comparator reported 'good' again on the quick return to 1.118 V, while the tap relaxed to its new ratio with its 0.4 us time constant, but NBOR needs about 1 us of 'good' before it rises. Fix: the bench also watches the comparator's own output from the NBOR edge until the pin rises again, and counts an error if it reports 'good'. At tt the design holds it at 25 mV, and with the fault it reaches 3.3 V (function bench at tt with the extracted preamp, commit 92ccd56 with the new bench).
+- **divider_io netlisted with its ports out of order.** xschem takes a subcircuit's port order from the symbol, and the first divider_io symbol listed TAP, VDD and VSS on its right side after VBN, so the tap_io bench read a DC ratio of 0.046 at code 0. The Makefile did not rebuild the netlist when only the symbol changed. Fix: the symbol's pins follow the sheet's order, the netlist rule depends on the symbol, and the project tests compare divider_io's symbol pins with its ports.
+- **A shared deck that chose the variant with .if stopped on an unknown subcircuit.** ngspice expands an X line inside a false .if branch as well, so reuvmon's step deck failed on divider_io. Fix: each variant has its own thin deck, which sets the pin levels and places the monitor, over a shared body.
 - **The rf_plain bench and the RF stand-in stopped on an undefined pin_trip.** When the RF drive was shared between reuvmon and reuvmon_io, it took the pin level from the parameter pin_trip, which rf.sp and rf_io.sp set and rf_plain.sp and the stand-in deck of the measurement tests did not. The model bench of reuvmon then failed at tt on its plain-pair run, and five measurement tests failed. Fix: both decks set pin_trip to 1.10 V. The model of reuvmon at tt then printed the figures recorded in the RF and threshold model notes, to the last digit.
 - **A flat preamp output stopped the rf measurement with a divide error.** With the stand-in clipped, the gain secant was zero and the shift was divided by it before the window check. Fix: the shift is withheld with its own message when the gain is under 0.1, and computed only inside the window check.
 - **A run that stopped short read no error.** The first codeload_io deck counted NBOR's edges and its end state from whatever the transient had written, so a run that stopped at 16.9 us with 'timestep too small' printed `errors = 0`. It was seen on a scratch copy whose fuse block dropped the code whenever NBOR fell, which made NBOR chatter. Fix: codeload_io and tied_io count one error when the last time point falls short of the stop time, and judge NBOR's end state (codeload_io) and its held states (tied_io) against 0.4 V from each rail instead of half the supply, since the stopped run had left NBOR at 1.43 V.
