@@ -1,5 +1,5 @@
 CELLS := divider divider_io filters preamp comparator output por refcheck bias
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/reuvmon.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -24,11 +24,18 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc | kit
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@ has no .subckt $*"; rm -f $@; exit 1; }
 
+# The macro's schematic is the top level without the tap line estimate, which its extraction replaces.
+build/netlist/reuvmon.spice: spice/reuvmon.spice
+	@mkdir -p $(@D)
+	grep -v '^xtapline' $< > $@
+
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
-gds: build/gds/preamp.gds build/gds/divider.gds build/gds/filters.gds build/gds/divider_io.gds
+LEAVES := preamp filters divider comparator output por refcheck bias
+
+gds: $(CELLS:%=build/gds/%.gds) build/gds/reuvmon.gds
 
 # Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so fix_rhigh.py adds them to the raw GDS
 build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/fix_rhigh.py | kit
@@ -38,6 +45,13 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/fix_rhigh.py | kit
 	@test -s $@.raw || { echo "Magic wrote no $@.raw, see $(@D)/$*.magic.log"; exit 1; }
 	$(KLAYOUT) -rd source=$@.raw -rd target=$@ -r layout/fix_rhigh.py
 	rm -f $@.raw
+
+# The macro reads the leaves' GDS as they are built, so Magic writes them back unchanged.
+build/gds/reuvmon.gds: layout/macro.tcl layout/draw.tcl $(LEAVES:%=build/gds/%.gds) $(LEAVES:%=build/netlist/%.spice) | kit
+	@mkdir -p $(@D)
+	rm -f $@
+	GDS_OUT=$@ $(MAGIC) $< </dev/null >$(@D)/reuvmon.magic.log 2>&1 || { tail -20 $(@D)/reuvmon.magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@, see $(@D)/reuvmon.magic.log"; exit 1; }
 
 picture: doc/preamp_layout.png doc/divider_layout.png doc/filters_layout.png doc/divider_io_layout.png
 
