@@ -5,31 +5,25 @@ V {}
 S {}
 E {}
 T {LEVEL DETECTOR} 120 -740 0 0 0.2 0.2 {}
-T {SENSE route} 65 -150 0 1 0.2 0.2 {}
 T {chain, body on source} 220 -570 0 1 0.2 0.2 {}
-T {chain, body on source} 260 -450 0 1 0.2 0.2 {}
+T {chain, body on source (own well on N1)} 260 -450 0 1 0.2 0.2 {}
 T {chain, long as M1} 260 -330 0 1 0.2 0.2 {}
 T {quarter unit sink} 260 -180 0 1 0.2 0.2 {}
 T {copies the chain current} 720 -570 0 0 0.2 0.2 {}
 T {eighth unit, trips at half the sink} 560 -245 0 1 0.2 0.2 {}
 T {GOOD starts low} 755 -270 0 0 0.2 0.2 {}
-T {GOOD route} 875 -270 0 0 0.2 0.2 {}
 T {long, slow input} 1140 -490 0 0 0.2 0.2 {}
 T {long, slow input} 1140 -290 0 0 0.2 0.2 {}
 T {HOLD TIMER} 1360 -740 0 0 0.2 0.2 {}
-T {RESET route} 1355 -270 0 0 0.2 0.2 {}
 T {quarter unit charge} 1660 -490 0 0 0.2 0.2 {}
 T {discharges RAMP on reset} 1660 -290 0 0 0.2 0.2 {}
 T {1.35 pF, hold 5 to 12 us} 1875 -250 0 0 0.2 0.2 {}
-T {RAMP route} 2055 -270 0 0 0.2 0.2 {}
 T {THRESHOLD AND DRIVER} 2060 -740 0 0 0.2 0.2 {}
 T {long, trips near VDD/2} 2360 -490 0 0 0.2 0.2 {}
 T {long, low crowbar current} 2360 -290 0 0 0.2 0.2 {}
 T {37 fF, HOLD follows a VDD ramp} 2580 -560 0 0 0.2 0.2 {}
-T {HOLD route} 2715 -270 0 0 0.2 0.2 {}
 T {PGOOD driver} 3000 -490 0 0 0.2 0.2 {}
 T {PGOOD driver} 3000 -290 0 0 0.2 0.2 {}
-T {PGOOD route} 3215 -270 0 0 0.2 0.2 {}
 N 320 -640 320 -590 {lab=VDD}
 N 320 -530 320 -500 {lab=N1}
 N 320 -500 320 -470 {lab=N1}
@@ -47,10 +41,7 @@ N 280 -380 280 -320 {lab=N2}
 N 320 -290 320 -260 {lab=SENSE}
 N 320 -260 320 -230 {lab=SENSE}
 N 320 -170 320 -100 {lab=VSS}
-N 80 -260 220 -260 {lab=SENSE}
 N 220 -260 320 -260 {lab=SENSE}
-N 80 -260 80 -230 {lab=SENSE}
-N 80 -170 80 -100 {lab=VSS}
 N 620 -640 620 -590 {lab=VDD}
 N 620 -530 620 -380 {lab=GOOD}
 N 620 -380 620 -230 {lab=GOOD}
@@ -58,12 +49,9 @@ N 620 -170 620 -100 {lab=VSS}
 N 500 -200 580 -200 {lab=VBN}
 N 620 -380 680 -380 {lab=GOOD}
 N 680 -380 740 -380 {lab=GOOD}
-N 740 -380 860 -380 {lab=GOOD}
-N 860 -380 1000 -380 {lab=GOOD}
+N 740 -380 1000 -380 {lab=GOOD}
 N 740 -380 740 -350 {lab=GOOD}
 N 740 -290 740 -100 {lab=VSS}
-N 860 -380 860 -350 {lab=GOOD}
-N 860 -290 860 -100 {lab=VSS}
 N 1040 -640 1040 -510 {lab=VDD}
 N 1040 -450 1040 -380 {lab=RESET}
 N 1040 -380 1040 -310 {lab=RESET}
@@ -76,19 +64,13 @@ N 1560 -380 1560 -310 {lab=RAMP}
 N 1560 -250 1560 -100 {lab=VSS}
 N 1440 -480 1520 -480 {lab=VBP}
 N 1040 -380 1200 -380 {lab=RESET}
-N 1200 -380 1340 -380 {lab=RESET}
-N 1340 -380 1520 -380 {lab=RESET}
+N 1200 -380 1520 -380 {lab=RESET}
 N 1520 -380 1520 -280 {lab=RESET}
-N 1340 -380 1340 -350 {lab=RESET}
-N 1340 -290 1340 -100 {lab=VSS}
 N 1560 -380 1720 -380 {lab=RAMP}
 N 1720 -380 1860 -380 {lab=RAMP}
-N 1860 -380 2040 -380 {lab=RAMP}
-N 2040 -380 2220 -380 {lab=RAMP}
+N 1860 -380 2220 -380 {lab=RAMP}
 N 1860 -380 1860 -350 {lab=RAMP}
 N 1860 -290 1860 -100 {lab=VSS}
-N 2040 -380 2040 -350 {lab=RAMP}
-N 2040 -290 2040 -100 {lab=VSS}
 N 2260 -640 2260 -510 {lab=VDD}
 N 2260 -450 2260 -380 {lab=HOLD}
 N 2260 -380 2260 -310 {lab=HOLD}
@@ -97,22 +79,16 @@ N 2220 -480 2220 -380 {lab=RAMP}
 N 2220 -380 2220 -280 {lab=RAMP}
 N 2260 -380 2420 -380 {lab=HOLD}
 N 2420 -380 2560 -380 {lab=HOLD}
-N 2560 -380 2700 -380 {lab=HOLD}
-N 2700 -380 2860 -380 {lab=HOLD}
+N 2560 -380 2860 -380 {lab=HOLD}
 N 2560 -640 2560 -470 {lab=VDD}
 N 2560 -410 2560 -380 {lab=HOLD}
-N 2700 -380 2700 -350 {lab=HOLD}
-N 2700 -290 2700 -100 {lab=VSS}
 N 2900 -640 2900 -510 {lab=VDD}
 N 2900 -450 2900 -380 {lab=PGOOD}
 N 2900 -380 2900 -310 {lab=PGOOD}
 N 2900 -250 2900 -100 {lab=VSS}
 N 2860 -480 2860 -380 {lab=HOLD}
 N 2860 -380 2860 -280 {lab=HOLD}
-N 2900 -380 3200 -380 {lab=PGOOD}
-N 3200 -380 3320 -380 {lab=PGOOD}
-N 3200 -380 3200 -350 {lab=PGOOD}
-N 3200 -290 3200 -100 {lab=VSS}
+N 2900 -380 3320 -380 {lab=PGOOD}
 N -40 -640 320 -640 {lab=VDD}
 N 320 -640 620 -640 {lab=VDD}
 N 620 -640 1040 -640 {lab=VDD}
@@ -120,20 +96,14 @@ N 1040 -640 1560 -640 {lab=VDD}
 N 1560 -640 2260 -640 {lab=VDD}
 N 2260 -640 2560 -640 {lab=VDD}
 N 2560 -640 2900 -640 {lab=VDD}
-N -40 -100 80 -100 {lab=VSS}
-N 80 -100 320 -100 {lab=VSS}
+N -40 -100 320 -100 {lab=VSS}
 N 320 -100 620 -100 {lab=VSS}
 N 620 -100 740 -100 {lab=VSS}
-N 740 -100 860 -100 {lab=VSS}
-N 860 -100 1040 -100 {lab=VSS}
-N 1040 -100 1340 -100 {lab=VSS}
-N 1340 -100 1560 -100 {lab=VSS}
+N 740 -100 1040 -100 {lab=VSS}
+N 1040 -100 1560 -100 {lab=VSS}
 N 1560 -100 1860 -100 {lab=VSS}
-N 1860 -100 2040 -100 {lab=VSS}
-N 2040 -100 2260 -100 {lab=VSS}
-N 2260 -100 2700 -100 {lab=VSS}
-N 2700 -100 2900 -100 {lab=VSS}
-N 2900 -100 3200 -100 {lab=VSS}
+N 1860 -100 2260 -100 {lab=VSS}
+N 2260 -100 2900 -100 {lab=VSS}
 C {iopin.sym} -40 -640 0 1 {name=p_VDD lab=VDD}
 C {iopin.sym} -40 -100 0 1 {name=p_VSS lab=VSS}
 C {opin.sym} 3320 -380 0 0 {name=p_PGOOD lab=PGOOD}
@@ -156,12 +126,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -280 0 0 {name=M12 l=20u w=1u ng=1 m=1 model
 C {sg13g2_pr/cap_cmim.sym} 2560 -440 2 0 {name=C9 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2880 -480 0 0 {name=M13 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2880 -280 0 0 {name=M14 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 80 -200 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 860 -320 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1340 -320 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2040 -320 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2700 -320 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3200 -320 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 320 -560 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 320 -440 0 1 {name=l2 lab=N1}
 C {lab_pin.sym} 320 -320 0 1 {name=l3 lab=VSS}
