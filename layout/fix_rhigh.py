@@ -27,8 +27,11 @@ while not shapes.at_end():
         sys.exit("fix_rhigh: resistor body in cell %s, which is no rppd_ or rhigh_ cell, in %s" % (cell, source))
     bodies[kind].insert(shapes.shape().polygon.transformed(shapes.trans()))
     shapes.next()
+# A leaf without resistors (por) is written unchanged.
 if all(found.is_empty() for found in bodies.values()):
-    sys.exit("fix_rhigh: no rppd or rhigh body (PolyRes 128/0) in %s" % source)
+    layout.write(target)
+    print("fix_rhigh: no rppd or rhigh body (PolyRes 128/0) in %s, written unchanged to %s" % (source, target))
+    sys.exit(0)
 
 poly = (region(GATPOLY) + bodies["rppd"] + bodies["rhigh"]).merged()
 grow = int(round(GROW_UM / layout.dbu))
