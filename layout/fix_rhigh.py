@@ -24,7 +24,9 @@ while not shapes.at_end():
     cell = shapes.cell().name
     kind = next((name for name in bodies if cell.startswith(name + "_")), None)
     if kind is None:
-        sys.exit("fix_rhigh: resistor body in cell %s, which is no rppd_ or rhigh_ cell, in %s" % (cell, source))
+        # KLayout exits 0 on sys.exit with a message, so the message is printed and the code given apart.
+        print("fix_rhigh: resistor body in cell %s, which is no rppd_ or rhigh_ cell, in %s" % (cell, source), file=sys.stderr)
+        sys.exit(1)
     bodies[kind].insert(shapes.shape().polygon.transformed(shapes.trans()))
     shapes.next()
 # A leaf without resistors (por) is written unchanged.
