@@ -1,6 +1,6 @@
 # SIZES
-# Mirror rows are unit fingers of w 1 l 4. M7 is twelve series pieces, R1 ten series rppd segments.
-set unit {w 1 l 4}
+# M1 and M2 are unit fingers of w 1, M3 and M4 single fingers of w 2, as every copy of VBP in the other
+# cells is built of 2 um fingers. M7 is twelve series pieces, R1 ten series rppd segments.
 set size [dict create \
     M7 {w 0.3 l 50 pieces 12} \
     M6 {w 1 l 16} \
@@ -100,13 +100,13 @@ proc reach {net x} {
 set span {}
 
 # units: list of {name l dirs}, left to right from x0; returns the right edge
-proc row {type units x0 y} {
-    global gap unit
+proc row {type w units x0 y} {
+    global gap
     set x $x0
     foreach item $units {
         lassign $item name l dirs
         set half [expr {$l / 2.0 + 0.34}]
-        unit $type $name [dict get $unit w] $l [expr {$x + $half}] $y $dirs
+        unit $type $name $w $l [expr {$x + $half}] $y $dirs
         set x [expr {$x + 2 * $half + $gap}]
     }
     return [expr {$x - $gap}]
@@ -151,19 +151,19 @@ via_stack metal1 metal4 9 $y_plate
 rect metal4 $x_spine [expr {$y_plate - 0.15}] 9 [expr {$y_plate + 0.15}]
 
 # MIRROR ROWS
-# M3 and M4 in ABBA order, M2 as four units around M1, each row with a dummy at both ends
+# M3 and M4 side by side, M2 as four units around M1, each row with a dummy at both ends
 set p_units {}
-foreach name {dummy M3 M4 M4 M3 dummy} { lappend p_units [list $name 4 {down down up}] }
-set p_right [row pmos $p_units 12.5 $y_p]
+foreach name {dummy M3 M4 dummy} { lappend p_units [list $name 4 {down down up}] }
+set p_right [row pmos 2 $p_units 12.5 $y_p]
 
 set n_units {}
 foreach name {dummy M2 M2 M1 M2 M2 dummy} { lappend n_units [list $name 4 {up up down}] }
 lappend n_units [list M6 [dict get $size M6 l] {up up down}] [list M5 [dict get $size M5 l] {up up up}]
-set n_right [row nmos $n_units 2 $y_n]
+set n_right [row nmos 1 $n_units 2 $y_n]
 
 # WELL AND TIES
 # One n-well on VDD holds M7 and the PMOS row, tied under the rail and again between M7 and the row.
-rect nwell 0.5 -0.05 [expr {$x_m7_right + 1.0}] [expr {$y_p - 1.6}]
+rect nwell 0.5 -0.05 [expr {$x_m7_right + 1.0}] [expr {$y_p - 2.0}]
 tie n 1.5 [expr {$x_m7_right - 0.5}] $y_vdd
 foreach {cut upper} {via1 metal2 via2 metal3} {
     rect $upper 1.5 [expr {$y_vdd - 0.3}] [expr {$x_m7_right + 0.2}] [expr {$y_vdd + 0.3}]

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {CORE} 120 -740 0 0 0.2 0.2 {}
-T {unit, two fingers, ABBA with M4} 230 -610 0 1 0.2 0.2 {}
-T {unit mirror of M3, two fingers} 660 -610 0 0 0.2 0.2 {}
+T {unit, one 2 um finger like every copy} 230 -610 0 1 0.2 0.2 {}
+T {unit mirror of M3} 660 -610 0 0 0.2 0.2 {}
 T {four units, K = 4} 230 -340 0 1 0.2 0.2 {}
 T {unit, sets VBN} 660 -340 0 0 0.2 0.2 {}
 T {rppd for low drift, 1 uA at tt} 430 -190 0 0 0.2 0.2 {}
@@ -70,8 +70,8 @@ C {iopin.sym} -100 -640 0 1 {name=p_VDD lab=VDD}
 C {iopin.sym} -100 -40 0 1 {name=p_VSS lab=VSS}
 C {opin.sym} 0 -440 0 1 {name=p_VBP lab=VBP}
 C {opin.sym} 920 -440 0 0 {name=p_VBN lab=VBN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 -570 0 1 {name=M3 l=4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 540 -570 0 0 {name=M4 l=4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -570 0 1 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -570 0 0 {name=M4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 340 -300 0 1 {name=M2 l=4u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 540 -300 0 0 {name=M1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 320 -180 0 0 {name=R1 w=0.5e-6 l=262e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
