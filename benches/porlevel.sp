@@ -9,10 +9,9 @@ xbias vdd 0 vbp vbn bias
 xpor vdd 0 pgood vbp vbn por
 
 * NEXT STAGE
-* the por_good gate of the reference check: a NAND of l = 0.45 um devices
+* POR_GOOD inputs of the reference check's NAND
 xload_p load pgood vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-xload_n load pgood mid 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-rload_n mid 0 1k
+xload_n load pgood 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 .include ../build/netlist/bias.spice
 .include ../build/netlist/por.spice
