@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists gds picture sim test signoff unit kit clean rf-sweep crossings datasheet
+.PHONY: all netlists gds lef picture sim test signoff unit kit clean rf-sweep crossings datasheet
 
 all: gds netlists sim
 
@@ -35,7 +35,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz
 
 LEAVES := preamp filters divider comparator output por refcheck bias
 
-gds: $(CELLS:%=build/gds/%.gds) build/gds/reuvmon.gds
+gds: $(CELLS:%=build/gds/%.gds) build/gds/reuvmon.gds build/lef/reuvmon.lef
 
 # Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so fix_rhigh.py adds them to the raw GDS
 build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/fix_rhigh.py | kit
@@ -44,6 +44,7 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/fix_rhigh.py | kit
 	GDS_OUT=$@.raw $(MAGIC) $< </dev/null >$(@D)/$*.magic.log 2>&1 || { tail -20 $(@D)/$*.magic.log; exit 1; }
 	@test -s $@.raw || { echo "Magic wrote no $@.raw, see $(@D)/$*.magic.log"; exit 1; }
 	$(KLAYOUT) -rd source=$@.raw -rd target=$@ -r layout/fix_rhigh.py
+	@test -s $@ || { echo "layout/fix_rhigh.py wrote no $@"; exit 1; }
 	rm -f $@.raw
 
 # The macro reads the leaves' GDS as they are built, so Magic writes them back unchanged.
@@ -53,13 +54,25 @@ build/gds/reuvmon.gds: layout/macro.tcl layout/draw.tcl $(LEAVES:%=build/gds/%.g
 	GDS_OUT=$@ $(MAGIC) $< </dev/null >$(@D)/reuvmon.magic.log 2>&1 || { tail -20 $(@D)/reuvmon.magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@, see $(@D)/reuvmon.magic.log"; exit 1; }
 
-picture: doc/preamp_layout.png doc/divider_layout.png doc/filters_layout.png doc/divider_io_layout.png
+# LEF ABSTRACT
+# signoff/macro.toml checks the committed lef/reuvmon.lef against the GDS and against this fresh copy;
+# make lef renews the committed one.
+build/lef/reuvmon.lef: build/gds/reuvmon.gds layout/lef.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd gds=$< -rd lef=$@ -r layout/lef.py
+	@test -s $@ || { echo "layout/lef.py wrote no $@"; exit 1; }
+
+lef: build/lef/reuvmon.lef
+	cp $< lef/reuvmon.lef
+
+picture: doc/preamp_layout.png doc/divider_layout.png doc/filters_layout.png doc/divider_io_layout.png doc/reuvmon_layout.png
 
 # width and height in pixels, near each cell's aspect ratio
 PICTURE_SIZE_preamp := 1800 640
 PICTURE_SIZE_divider := 1200 820
 PICTURE_SIZE_filters := 1200 750
 PICTURE_SIZE_divider_io := 1200 720
+PICTURE_SIZE_reuvmon := 1200 1000
 
 doc/%_layout.png: build/gds/%.gds layout/plot.py
 	$(KLAYOUT) -rd gds=$< -rd png=$@ -rd width=$(word 1,$(PICTURE_SIZE_$*)) -rd height=$(word 2,$(PICTURE_SIZE_$*)) -r layout/plot.py

@@ -28,8 +28,8 @@ ccw cwout vmon 10n
     return f"""\
 .include {header}
 .include {netlist}
-{divider_lines(variant)}* estimated tap line from the divider to the filters and preamp, until the macro is drawn and extracted
-xtapline tap4 0 cparasitic C=30f
+{divider_lines(variant)}* tap line from the divider to the filters and preamp, 18.7 fF in the macro's extraction (python3 -m model.tapline)
+xtapline tap4 0 cparasitic C=18.7f
 xfilters tap4 vref inp_lp inn_lp ctrlp ctrln gatep gaten 0 filters
 xpreamp {connections} preamp
 xcomparator vdd 0 outn outp good vbp vbn comparator

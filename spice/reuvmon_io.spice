@@ -2,8 +2,8 @@
 
 .subckt reuvmon_io VDD VSS VMON VREF NBOR TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 xdivider VMON TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 bor kick VDD vbn VSS tap divider_io
-* estimated tap line from the divider to the filters and preamp, until the macro is drawn and extracted
-xtapline tap VSS cparasitic C=30f
+* tap line as extracted in the reuvmon macro (python3 -m model.tapline), which has the same leaves around the tap
+xtapline tap VSS cparasitic C=18.7f
 xfilters tap VREF inp_lp inn_lp ctrlp ctrln gatep gaten VSS filters
 xpreamp VDD VSS tap VREF inp_lp inn_lp outp outn ctrlp gatep ctrln gaten vbs vbp preamp
 xcomparator VDD VSS outn outp good vbp vbn comparator
