@@ -27,6 +27,12 @@ while not shapes.at_end():
         sys.exit("fix_rhigh: resistor body in cell %s, which is no rppd_ or rhigh_ cell, in %s" % (cell, source))
     bodies[kind].insert(shapes.shape().polygon.transformed(shapes.trans()))
     shapes.next()
+# A cell drawn without any resistor generator is written as it is; a generator's cell with no body is an error.
+generators = [cell.name for cell in layout.each_cell() if cell.name.startswith(("rppd_", "rhigh_"))]
+if not generators:
+    layout.write(target)
+    print("fix_rhigh: no rppd or rhigh cell in %s, written unchanged to %s" % (source, target))
+    sys.exit(0)
 if all(found.is_empty() for found in bodies.values()):
     sys.exit("fix_rhigh: no rppd or rhigh body (PolyRes 128/0) in %s" % source)
 

@@ -18,7 +18,8 @@ T {RISE DELAY} 900 -740 0 0 0.2 0.2 {}
 T {A good TRIGGER must hold for about 0.7 us before it reaches the NOR, so a short false good
 at a burst onset never reaches NBOR, BOR or KICK. A bad TRIGGER clears TIMER at once.} 900 -710 0 0 0.2 0.2 {}
 T {trigger node route} 815 -270 0 0 0.2 0.2 {}
-T {long and narrow, sets the delay} 1200 -490 0 0 0.2 0.2 {}
+T {long and narrow, sets the delay,
+105u drawn as 7 x 15u in series (M23A to M23G)} 1200 -490 0 0 0.2 0.2 {}
 T {Gate held on VSS, so no TRIGGER edge is coupled into TIMER.
 M24 overrides its 0.3 uA while TRIGGER is bad.} 1200 -560 0 0 0.2 0.2 {}
 T {resets TIMER in a few ns} 1200 -290 0 0 0.2 0.2 {}
@@ -60,7 +61,8 @@ a threshold under HELD, FALL rises and clears TIMER, so NBOR goes low
 before the logic runs out of supply. A slow fall is followed by HELD.} 2900 130 0 0 0.2 0.2 {}
 T {charges HELD on the ramp} 3040 300 0 0 0.2 0.2 {}
 T {weak, gate on VSS, HELD follows
-slow moves with 2.5 to 3.4 us} 3240 300 0 0 0.2 0.2 {}
+slow moves with 2.5 to 3.4 us,
+150u drawn as 10 x 15u in series (M28A to M28J)} 3240 300 0 0 0.2 0.2 {}
 T {0.6 pF, holds HELD through the fall} 3420 620 0 0 0.2 0.2 {}
 T {small, FALL rises once VDD is 0.9 to 1.1 V
 under its value before a 1 us fall} 3640 300 0 0 0.2 0.2 {}
@@ -103,7 +105,6 @@ N 700 -380 800 -380 {lab=TRIGGER}
 N 800 -380 1060 -380 {lab=TRIGGER}
 N 800 -380 800 -350 {lab=TRIGGER}
 N 800 -290 800 -100 {lab=VSS}
-N 1100 -640 1100 -510 {lab=VDD}
 N 1100 -450 1100 -380 {lab=TIMER}
 N 1100 -380 1100 -310 {lab=TIMER}
 N 1100 -250 1100 -100 {lab=VSS}
@@ -250,14 +251,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1840 360 0 0 {name=M19 l=0.45u w=1u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 1840 560 0 0 {name=M20 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 360 0 0 {name=M21 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 560 0 0 {name=M22 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 20 -320 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 800 -320 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 440 -440 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 440 -200 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2700 -320 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1400 520 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2560 520 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -480 0 0 {name=M23 l=105u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 -480 0 0 {name=M23A l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -510 0 1 {name=l81 lab=TIMER_CHAIN1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -280 0 0 {name=M24 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1340 -320 0 0 {name=C8 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1540 -480 0 0 {name=M25 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -312,8 +307,8 @@ C {lab_pin.sym} 3020 330 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 3020 390 0 1 {name=l47 lab=HELD}
 C {lab_pin.sym} 2980 360 0 0 {name=l48 lab=HELD}
 C {lab_pin.sym} 3020 360 0 1 {name=l49 lab=HELD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 360 0 0 {name=M28 l=150u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 330 0 1 {name=l50 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 360 0 0 {name=M28A l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 330 0 1 {name=l50 lab=HELD_CHAIN1}
 C {lab_pin.sym} 3220 390 0 1 {name=l51 lab=HELD}
 C {lab_pin.sym} 3180 360 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 3220 360 0 1 {name=l53 lab=HELD}
@@ -345,10 +340,82 @@ C {lab_pin.sym} 4020 530 0 1 {name=l72 lab=TIMER}
 C {lab_pin.sym} 4020 590 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 3980 560 0 0 {name=l74 lab=FALL}
 C {lab_pin.sym} 4020 560 0 1 {name=l75 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3500 560 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3500 530 0 1 {name=l76 lab=FALL}
-C {lab_pin.sym} 3500 590 0 1 {name=l77 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3900 560 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3900 530 0 1 {name=l78 lab=SINK}
-C {lab_pin.sym} 3900 590 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1060 -480 0 0 {name=l80 lab=VSS}
+T {REPEATED SERIES UNITS} 1100 -1000 0 0 0.2 0.2 {}
+T {one 15u unit of M23 each} 1100 -970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -880 0 0 {name=M23B l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 -910 0 1 {name=l100 lab=TIMER_CHAIN2}
+C {lab_pin.sym} 1140 -850 0 1 {name=l101 lab=TIMER_CHAIN1}
+C {lab_pin.sym} 1100 -880 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 1140 -880 0 1 {name=l103 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -880 0 0 {name=M23C l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 -910 0 1 {name=l104 lab=TIMER_CHAIN3}
+C {lab_pin.sym} 1300 -850 0 1 {name=l105 lab=TIMER_CHAIN2}
+C {lab_pin.sym} 1260 -880 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 1300 -880 0 1 {name=l107 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -880 0 0 {name=M23D l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -910 0 1 {name=l108 lab=TIMER_CHAIN4}
+C {lab_pin.sym} 1460 -850 0 1 {name=l109 lab=TIMER_CHAIN3}
+C {lab_pin.sym} 1420 -880 0 0 {name=l110 lab=VSS}
+C {lab_pin.sym} 1460 -880 0 1 {name=l111 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -880 0 0 {name=M23E l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -910 0 1 {name=l112 lab=TIMER_CHAIN5}
+C {lab_pin.sym} 1620 -850 0 1 {name=l113 lab=TIMER_CHAIN4}
+C {lab_pin.sym} 1580 -880 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 1620 -880 0 1 {name=l115 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -880 0 0 {name=M23F l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -910 0 1 {name=l116 lab=TIMER_CHAIN6}
+C {lab_pin.sym} 1780 -850 0 1 {name=l117 lab=TIMER_CHAIN5}
+C {lab_pin.sym} 1740 -880 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 1780 -880 0 1 {name=l119 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -880 0 0 {name=M23G l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 -910 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 1940 -850 0 1 {name=l121 lab=TIMER_CHAIN6}
+C {lab_pin.sym} 1900 -880 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 1940 -880 0 1 {name=l123 lab=VDD}
+T {one 15u unit of M28 each} 1100 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -700 0 0 {name=M28B l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 -730 0 1 {name=l124 lab=HELD_CHAIN2}
+C {lab_pin.sym} 1140 -670 0 1 {name=l125 lab=HELD_CHAIN1}
+C {lab_pin.sym} 1100 -700 0 0 {name=l126 lab=VSS}
+C {lab_pin.sym} 1140 -700 0 1 {name=l127 lab=HELD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -700 0 0 {name=M28C l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 -730 0 1 {name=l128 lab=HELD_CHAIN3}
+C {lab_pin.sym} 1300 -670 0 1 {name=l129 lab=HELD_CHAIN2}
+C {lab_pin.sym} 1260 -700 0 0 {name=l130 lab=VSS}
+C {lab_pin.sym} 1300 -700 0 1 {name=l131 lab=HELD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -700 0 0 {name=M28D l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -730 0 1 {name=l132 lab=HELD_CHAIN4}
+C {lab_pin.sym} 1460 -670 0 1 {name=l133 lab=HELD_CHAIN3}
+C {lab_pin.sym} 1420 -700 0 0 {name=l134 lab=VSS}
+C {lab_pin.sym} 1460 -700 0 1 {name=l135 lab=HELD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -700 0 0 {name=M28E l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -730 0 1 {name=l136 lab=HELD_CHAIN5}
+C {lab_pin.sym} 1620 -670 0 1 {name=l137 lab=HELD_CHAIN4}
+C {lab_pin.sym} 1580 -700 0 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 1620 -700 0 1 {name=l139 lab=HELD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -700 0 0 {name=M28F l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -730 0 1 {name=l140 lab=HELD_CHAIN6}
+C {lab_pin.sym} 1780 -670 0 1 {name=l141 lab=HELD_CHAIN5}
+C {lab_pin.sym} 1740 -700 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 1780 -700 0 1 {name=l143 lab=HELD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 -700 0 0 {name=M28G l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 -730 0 1 {name=l144 lab=HELD_CHAIN7}
+C {lab_pin.sym} 1940 -670 0 1 {name=l145 lab=HELD_CHAIN6}
+C {lab_pin.sym} 1900 -700 0 0 {name=l146 lab=VSS}
+C {lab_pin.sym} 1940 -700 0 1 {name=l147 lab=HELD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 -700 0 0 {name=M28H l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -730 0 1 {name=l148 lab=HELD_CHAIN8}
+C {lab_pin.sym} 2100 -670 0 1 {name=l149 lab=HELD_CHAIN7}
+C {lab_pin.sym} 2060 -700 0 0 {name=l150 lab=VSS}
+C {lab_pin.sym} 2100 -700 0 1 {name=l151 lab=HELD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2240 -700 0 0 {name=M28I l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2260 -730 0 1 {name=l152 lab=HELD_CHAIN9}
+C {lab_pin.sym} 2260 -670 0 1 {name=l153 lab=HELD_CHAIN8}
+C {lab_pin.sym} 2220 -700 0 0 {name=l154 lab=VSS}
+C {lab_pin.sym} 2260 -700 0 1 {name=l155 lab=HELD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -700 0 0 {name=M28J l=15u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -730 0 1 {name=l156 lab=VDD}
+C {lab_pin.sym} 2420 -670 0 1 {name=l157 lab=HELD_CHAIN9}
+C {lab_pin.sym} 2380 -700 0 0 {name=l158 lab=VSS}
+C {lab_pin.sym} 2420 -700 0 1 {name=l159 lab=HELD}
