@@ -38,7 +38,11 @@ set order {M7 M8 M1 M3 M2 M4 M5 M6 M24 M25 M26 M9 M11 M10 M12 M13 M14 M15 M16 M1
 set held_order {M27 M29}
 
 # Ports on the sides take fixed channel tracks three pitches apart, so that each pad keeps 1.5 um clear.
+# FALL is held low by an eighth of a unit and TIMER charges from 0.3 uA, so both run at the bottom of the
+# channel between quiet tracks: a KICK edge next to FALL coupled 0.6 V into it in the first layout.
 set port_track [dict create NBOR 0 BOR 3 KICK 6 VBP 9 IN 1 PGOOD 4]
+set quiet_track [dict create VDD 10 TIMER 11 VSS 12 FALL 13]
+set free_tracks {0 1 2 3 4 5 6 7 8 9}
 set left_ports {IN PGOOD}
 set ports {VDD VSS IN PGOOD NBOR BOR KICK VBP}
 
@@ -256,12 +260,12 @@ proc take {index net} {
     dict lappend busy $index [dict get $span $net]
     dict set track $net $index
 }
-dict for {net index} $port_track { take $index $net }
+dict for {net index} [dict merge $port_track $quiet_track] { take $index $net }
 foreach item [lsort -real -index 1 [lmap {net s} $span {list $net [lindex $s 0]}]] {
     set net [lindex $item 0]
     if {[dict exists $track $net]} continue
     lassign [dict get $span $net] x0 x1
-    for {set index 0} {1} {incr index} {
+    foreach index $free_tracks {
         set free 1
         if {[dict exists $busy $index]} {
             foreach used [dict get $busy $index] {
@@ -271,9 +275,10 @@ foreach item [lsort -real -index 1 [lmap {net s} $span {list $net [lindex $s 0]}
         }
         if {$free} break
     }
+    if {!$free} { error "output: no free channel track for $net" }
     take $index $net
 }
-set tracks [expr {1 + max(9, [tcl::mathfunc::max {*}[dict values $track]])}]
+set tracks [expr {1 + [tcl::mathfunc::max {*}[dict values $track]]}]
 set y_channel [expr {$y_upper_low - 1.4}]
 proc track_y {net} { global track y_channel pitch; return [expr {$y_channel - [dict get $track $net] * $pitch}] }
 set y_channel_low [expr {$y_channel - ($tracks - 1) * $pitch - 0.8}]
