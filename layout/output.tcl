@@ -32,14 +32,14 @@ set nets [dict create \
     M33 {TIMER FALL VSS} \
 ]
 
-# left to right; PMOS stand in the upper row and NMOS in the lower, never at the same x
+# left to right, PMOS in the upper row and NMOS in the lower, never at the same x
 set order {M7 M8 M1 M3 M2 M4 M5 M6 M24 M25 M26 M9 M11 M10 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22
     M30 M31 M32 M33}
 set held_order {M27 M29}
 
 # Ports on the sides take fixed channel tracks three pitches apart, so that each pad keeps 1.5 um clear.
 # FALL is held low by an eighth of a unit and TIMER charges from 0.3 uA, so both run at the bottom of the
-# channel between quiet tracks: a KICK edge next to FALL coupled 0.6 V into it in the first layout.
+# channel between quiet tracks. In the first layout a KICK edge on the next track coupled 0.6 V into FALL.
 set port_track [dict create NBOR 0 BOR 3 KICK 6 VBP 9 IN 1 PGOOD 4]
 set quiet_track [dict create VDD 10 TIMER 11 VSS 12 FALL 13]
 set free_tracks {0 1 2 3 4 5 6 7 8 9}
@@ -59,7 +59,7 @@ load output -quiet
 tech unlock *
 units microns
 
-# half width of a device's thick oxide, and the x of its drain, source and gate heads
+# half width of a device's thick oxide, and the x of its drain and source stripes
 proc half_width {l nf} { return [expr {$nf == 1 ? $l / 2.0 + 0.61 : $l + 0.8}] }
 proc terminals {x l nf} {
     set step [expr {$l / 2.0 + 0.19}]
@@ -72,11 +72,11 @@ proc terminals {x l nf} {
 # y = 0 is the top edge. Gate heads of the upper row face the VDD rail, those of the lower row the VSS rail.
 set y_vdd [expr {-$rail_h / 2.0}]
 set head_p [expr {$y_vdd - 2.6}]
-set stubs {}     ;# {net layer x y_from}: metal2 for drains and sources, metal4 for gates
+set stubs {}     ;# {net layer x y_from}, metal2 for drains and sources and metal4 for gates
 proc stub {net layer x y} { global stubs; lappend stubs [list $net $layer $x $y] }
 
 # SPINES, LEFT
-# VDD and VSS reach their rails on metal4; pads of IN and PGOOD stand at x = 0 to 1.
+# VDD and VSS reach their rails on metal4, clear of the IN and PGOOD pads at x = 0 to 1.
 set x_spine [dict create VDD_left 3.0 VSS_left 4.0]
 set x 5.0
 
@@ -171,7 +171,7 @@ proc stack {name cx} {
     return $y_bar
 }
 
-# capacitor over a stack: top plate to a stack on its left at x_top, bottom plate down a metal5 tab at cx
+# capacitor over a stack, its top plate out to a via stack at x_top and its bottom plate down a metal5 tab at cx
 proc mim {name cx x_top} {
     global size
     set w [dict get $size $name w]
@@ -232,7 +232,7 @@ rect nwell $p_left [expr {$y_upper_low - 0.6}] $vdd_well_right -0.05
 rect nwell $held_left [expr {$y_upper_low - 0.6}] $held_right [expr {$head_p + 0.8}]
 
 # CHANNEL TRACKS
-# Each net spans its stubs; ports on a side run out to that side. Ports keep their fixed tracks, the rest
+# Each net spans its stubs, and a port runs out to its side. Ports keep their fixed tracks, the rest
 # go greedily onto the first track that is free over their span.
 set span [dict create]
 foreach item $stubs {
@@ -315,7 +315,7 @@ dict for {net s} $span {
 }
 
 # RAILS
-# metal3 along the whole edge; the n-tap under the VDD rail spans the VDD well only
+# metal3 along the whole edge, with the n-tap under the VDD rail over the VDD well only
 proc rail {kind x0 x1 y} {
     tap $kind $x0 [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
     foreach {cut upper} {via1 metal2 via2 metal3} {
