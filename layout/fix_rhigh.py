@@ -29,11 +29,15 @@ while not shapes.at_end():
         sys.exit(1)
     bodies[kind].insert(shapes.shape().polygon.transformed(shapes.trans()))
     shapes.next()
-# A leaf without resistors (por) is written unchanged.
-if all(found.is_empty() for found in bodies.values()):
+# A cell drawn without any resistor generator is written as it is; a generator's cell with no body is an error.
+generators = [cell.name for cell in layout.each_cell() if cell.name.startswith(("rppd_", "rhigh_"))]
+if not generators:
     layout.write(target)
-    print("fix_rhigh: no rppd or rhigh body (PolyRes 128/0) in %s, written unchanged to %s" % (source, target))
+    print("fix_rhigh: no rppd or rhigh cell in %s, written unchanged to %s" % (source, target))
     sys.exit(0)
+if all(found.is_empty() for found in bodies.values()):
+    print("fix_rhigh: rppd or rhigh cells but no body (PolyRes 128/0) in %s" % source, file=sys.stderr)
+    sys.exit(1)
 
 poly = (region(GATPOLY) + bodies["rppd"] + bodies["rhigh"]).merged()
 grow = int(round(GROW_UM / layout.dbu))
