@@ -351,8 +351,9 @@ foreach {xa ya xb yb} [list \
         [expr {$x1 - $inset - 0.5}] [expr {$y0 + $inset + 0.5}] [expr {$x1 - $inset + 0.5}] [expr {$y1 - $inset - 0.5}]] {
     tap_strip $xa $ya $xb $yb
 }
+set taken [lmap item $stacks {expr {abs([lindex $item 2] - $x_vss) < 0.01 ? [lindex $item 3] : -1e9}}]
 for {set y [expr {$y0 + 10.0}]} {$y < $y1 - 10.0} {set y [expr {$y + 40.0}]} {
-    stack metal1 metal7 $x_vss $y
+    if {[tcl::mathfunc::min {*}[lmap other $taken {expr {abs($other - $y)}}]] > 4.0} { stack metal1 metal7 $x_vss $y }
 }
 
 foreach item $stacks { draw_stack {*}$item }
