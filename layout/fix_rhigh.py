@@ -27,8 +27,15 @@ while not shapes.at_end():
         sys.exit("fix_rhigh: resistor body in cell %s, which is no rppd_ or rhigh_ cell, in %s" % (cell, source))
     bodies[kind].insert(shapes.shape().polygon.transformed(shapes.trans()))
     shapes.next()
+# A cell without resistors (the comparator) passes unchanged. A generator cell whose body is missing
+# means that Magic wrote the body on another layer, and stops the build.
+resistor_cells = [cell.name for cell in layout.each_cell() if cell.name.startswith(("rppd_", "rhigh_"))]
 if all(found.is_empty() for found in bodies.values()):
-    sys.exit("fix_rhigh: no rppd or rhigh body (PolyRes 128/0) in %s" % source)
+    if resistor_cells:
+        sys.exit("fix_rhigh: no rppd or rhigh body (PolyRes 128/0) in %s, which holds %s" % (source, resistor_cells[0]))
+    layout.write(target)
+    print("fix_rhigh: no resistor in %s, written unchanged to %s" % (source, target))
+    sys.exit(0)
 
 poly = (region(GATPOLY) + bodies["rppd"] + bodies["rhigh"]).merged()
 grow = int(round(GROW_UM / layout.dbu))

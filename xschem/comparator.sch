@@ -19,8 +19,6 @@ and adds no offset.} 720 20 0 0 0.2 0.2 {}
 T {SECOND STAGE} 1040 -720 0 0 0.2 0.2 {}
 T {3 uA source, three units} 1340 -590 0 0 0.2 0.2 {}
 T {small, light load on STAGE1} 1180 -160 0 1 0.2 0.2 {}
-T {STAGE1 route} 995 -120 0 0 0.2 0.2 {}
-T {route to the output cell} 1375 -210 0 0 0.2 0.2 {}
 T {LOCAL BIAS} 1520 -720 0 0 0.2 0.2 {}
 T {diode, as the bias cell's} 1780 -590 0 0 0.2 0.2 {}
 T {1 uA from VBN} 1780 -140 0 0 0.2 0.2 {}
@@ -63,10 +61,6 @@ N 1200 -240 1200 -120 {lab=STAGE1}
 N 1240 -90 1240 -40 {lab=VSS}
 N 1240 -330 1360 -330 {lab=OUT}
 N 1360 -330 1440 -330 {lab=OUT}
-N 980 -240 980 -210 {lab=STAGE1}
-N 980 -150 980 -40 {lab=VSS}
-N 1360 -330 1360 -300 {lab=OUT}
-N 1360 -240 1360 -40 {lab=VSS}
 N 1680 -640 1680 -600 {lab=VDD}
 N 1640 -570 1640 -510 {lab=VBPL}
 N 1640 -510 1680 -510 {lab=VBPL}
@@ -105,8 +99,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 340 -120 0 1 {name=M5 l=8u w=1u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -570 0 0 {name=M6 l=4u w=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -120 0 0 {name=M7 l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 -150 0 0 {name=M8 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 980 -180 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1360 -270 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 -570 0 0 {name=M9 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 -120 0 0 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1960 -430 2 0 {name=C3 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}

@@ -17,10 +17,6 @@ T {upper leg, 1 uA at 3.3 V} -590 -395 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -600 60 0 0 {name=R2 w=0.5e-6 l=140e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N -600 90 -600 260 {}
 T {lower leg, 0.135 of VDD: 0.49 V at 3.6 V} -590 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -520 -90 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-N -600 -120 -520 -120 {}
-N -520 -60 -520 260 {}
-T {route} -450 -100 0 0 0.2 0.2 {}
 T {INPUT PAIR} -420 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -340 0 0 {name=M1 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {ipin.sym} -360 -340 0 0 {name=p3 lab=VBP}
@@ -60,10 +56,6 @@ N -300 -100 -300 -20 {}
 N -180 -110 0 -110 {}
 N 0 -110 0 80 {}
 N 0 80 60 80 {}
-C {sg13g2_pr/cap_cpara.sym} 0 170 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-N 0 80 0 140 {}
-N 0 200 0 260 {}
-T {route} -70 160 0 0 0.2 0.2 {}
 T {DELAYED PASS} 40 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 -340 0 0 {name=M6 l=16u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -340 0 0 {name=l6 lab=VBP}
@@ -111,15 +103,7 @@ C {ipin.sym} 340 -60 0 0 {name=p5 lab=POR_GOOD}
 N 340 -60 400 -60 {}
 N 440 -30 440 260 {}
 T {minimum NAND} 330 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 -90 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-N 440 -120 520 -120 {}
-N 520 -60 520 260 {}
-T {stack node} 650 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 -200 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
 N 720 -260 780 -260 {}
-N 750 -260 750 -230 {}
-N 750 -170 750 260 {}
-T {route} 680 -195 0 0 0.2 0.2 {}
 N 780 -340 780 -140 {}
 N 780 -340 820 -340 {}
 N 780 -140 820 -140 {}
@@ -134,10 +118,6 @@ T {minimum inverter} 890 -90 0 0 0.2 0.2 {}
 N 860 -310 860 -170 {}
 N 860 -240 960 -240 {}
 C {opin.sym} 960 -240 0 0 {name=p6 lab=PGOOD}
-C {sg13g2_pr/cap_cpara.sym} 920 -180 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-N 920 -240 920 -210 {}
-N 920 -150 920 260 {}
-T {route to the output cell} 990 -190 0 0 0.2 0.2 {}
 T {VREF SINK} 1000 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 -20 0 0 {name=M14 l=12u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {ipin.sym} 1000 -20 0 0 {name=p7 lab=VBN}
