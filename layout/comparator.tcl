@@ -73,12 +73,19 @@ proc draw_unit {type name w l x y dirs} {
     }
 }
 
-# units: list of {name w l dirs}, centred on x = 0; returns the row's edges and the centre of each dummy
-proc draw_row {type units y} {
+proc row_width {units} {
     global gap
     set width [expr {-$gap}]
     foreach unit $units { set width [expr {$width + [lindex $unit 2] + 0.68 + $gap}] }
-    set x [expr {-$width / 2.0}]
+    return $width
+}
+
+# units: list of {name w l dirs}, placed from x0, or centred on x = 0 when x0 is empty; returns the row's
+# edges and the centre of each dummy
+proc draw_row {type units y {x0 ""}} {
+    global gap
+    set width [row_width $units]
+    set x [expr {$x0 eq "" ? -$width / 2.0 : $x0}]
     set result [list $x [expr {$x + $width}]]
     foreach unit $units {
         lassign $unit name w l dirs
@@ -150,11 +157,11 @@ proc units_of {key names dirs} {
 set p_dirs {D down G up S up}
 set source_row [concat \
     [units_of source {dummy M1 M6 M6} $p_dirs] [units_of source M9 {D up G up S up}] [units_of source {M1 M1 M6 dummy} $p_dirs]]
-set pair_row [concat [units_of M8 M8 {D down G down S down}] \
-    [units_of pair [list dummy {*}[centroid {M2 M3} 4] dummy] {D down G down S up}]]
+set pair_row [concat [units_of pair [list dummy {*}[centroid {M2 M3} 4] dummy] {D down G down S up}] \
+    [units_of M8 M8 {D down G down S down}]]
 set n_dirs {D up G up S down}
 set mirror_row [concat [units_of M10 M10 $n_dirs] [units_of M7 M7 $n_dirs] \
-    [units_of mirror [list dummy {*}[centroid {M4 M5} 2] dummy] $n_dirs]]
+    [units_of mirror [list dummy {*}[centroid {M5 M4} 2] dummy] $n_dirs]]
 
 # CHANNELS, TOP DOWN
 set y_vdd 0.0
@@ -163,19 +170,21 @@ dict set track top VDD $y_vdd
 set y_source [expr {$bottom - [row_half $source_row]}]
 set bottom [channel sources [expr {$y_source - [row_half $source_row]}] {TAIL OUT}]
 set y_pair [expr {$bottom - [row_half $pair_row]}]
-set bottom [channel middle [expr {$y_pair - [row_half $pair_row]}] {INP INN MIRROR STAGE1 VSS VBN VBPL OUT}]
+set bottom [channel middle [expr {$y_pair - [row_half $pair_row]}] {INP VBPL VSS INN MIRROR STAGE1 VBN OUT}]
 set y_well [expr {$y_pair - [row_half $pair_row] - 3.5}]
 set y_mirror [expr {$bottom - [row_half $mirror_row]}]
 set y_vss [expr {$y_mirror - [row_half $mirror_row] - $margin - $rail_h / 2.0}]
 dict set track rail_bottom VSS $y_vss
 
+# The pair row starts at the mirror row's left end, which keeps the input tracks from the west pads short.
 set reach {}
 set edges [dict create]
-foreach {key row y type above below} [list \
-        source $source_row $y_source pmos top sources \
-        pair $pair_row $y_pair pmos sources middle \
-        mirror $mirror_row $y_mirror nmos middle rail_bottom] {
-    dict set edges $key [draw_row $type $row $y]
+set x_pair [expr {-[row_width $mirror_row] / 2.0}]
+foreach {key row y type above below x0} [list \
+        source $source_row $y_source pmos top sources "" \
+        pair $pair_row $y_pair pmos sources middle $x_pair \
+        mirror $mirror_row $y_mirror nmos middle rail_bottom ""] {
+    dict set edges $key [draw_row $type $row $y $x0]
     connect $above $below
 }
 set x_left [tcl::mathfunc::min {*}[lmap {key e} $edges {lindex $e 0}]]
@@ -183,7 +192,7 @@ set x_right [tcl::mathfunc::max {*}[lmap {key e} $edges {lindex $e 1}]]
 
 # WELL, TIES AND DUMMIES
 # Tie columns stand outside the widest row. PMOS dummies reach a column on a metal1 strip along the row's
-# upper edge (over M8 on the left of the pair row); NMOS dummies drop to the VSS rail.
+# upper edge (over M8 on the right of the pair row); NMOS dummies drop to the VSS rail.
 set col_left [expr {$x_left - 2.5}]
 set col_right [expr {$x_right + 2.5}]
 rect nwell [expr {$col_left - 1.5}] [expr {$y_vdd + $rail_h / 2.0}] [expr {$col_right + 1.5}] $y_well
@@ -238,37 +247,22 @@ via metal3 via3 metal4 $xt $y_vdd
 set x_east [expr {$xt + 0.5}]
 
 # PORT PADS
-# Pads on the west edge, 4 um apart, each fed from its track on a metal2 riser of its own
-set x_west [expr {$col_left - 7.0}]
-set y_pad [expr {$y_vdd - $rail_h / 2.0 - 4.0}]
-set x_riser [expr {$x_west + $pad + 1.8}]
-set pad_at [dict create]
-foreach net {INP INN OUT VBP VBN} {
-    set xc [expr {$x_west + $pad / 2.0}]
-    square metal3 $xc $y_pad [expr {$pad / 2.0}]
-    dict set pad_at $net [list $xc $y_pad]
-    if {$net ne "VBP"} {
-        set ty [dict get $track middle $net]
-        if {abs($ty - $y_pad) < 0.6} {
-            set y_pad $ty
-            square metal3 $xc $y_pad [expr {$pad / 2.0}]
-            dict set pad_at $net [list $xc $y_pad]
-        }
-        rect metal3 $xc [expr {$y_pad - 0.2}] $x_riser [expr {$y_pad + 0.2}]
-        via metal2 via2 metal3 $x_riser $y_pad
-        rect metal2 [expr {$x_riser - 0.15}] $y_pad [expr {$x_riser + 0.15}] $ty
-        via metal2 via2 metal3 $x_riser $ty
-        dict lappend reach [list middle $net] $x_riser
-        set x_riser [expr {$x_riser + $pitch}]
-    }
-    set y_pad [expr {$y_pad - 4.0}]
+# Pads on the west edge at the ends of their own tracks, at least 3 um apart. VBP drives no device here.
+set x_west [expr {$col_left - 3.0}]
+set xc [expr {$x_west + $pad / 2.0}]
+set pad_at [dict create VBP [list $xc $y_source]]
+foreach {net chan} {OUT sources INP middle INN middle VBN middle} {
+    dict set pad_at $net [list $xc [dict get $track $chan $net]]
+    dict lappend reach [list $chan $net] $xc
 }
+dict for {net at} $pad_at { square metal3 {*}$at [expr {$pad / 2.0}] }
 
 # TRACKS
+# as wide as the via pads, so that two stubs of one net close together leave no notch
 dict for {key xs} $reach {
     lassign $key chan net
     set y [dict get $track $chan $net]
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
+    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
 }
 
 # SUPPLY RAILS ACROSS THE WHOLE CELL
