@@ -135,8 +135,17 @@ unit:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
+# The two models configurations spend their last minutes on a few long runs, so the drawn cells' own
+# configurations and the macro run beside them on two more cores and print when both streams are done.
+MODELS_CONFIGS := signoff/reuvmon.toml signoff/reuvmon_io.toml
+DRAWN_CONFIGS := $(filter-out $(MODELS_CONFIGS),$(CONFIGS))
+
 signoff: netlists gds
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build
+	@( status=0; for config in $(DRAWN_CONFIGS); do signoff run $$config -j 2 || status=1; done; exit $$status ) \
+		>build/signoff-drawn.log 2>&1 & drawn=$$!; \
+	status=0; for config in $(MODELS_CONFIGS); do signoff run $$config || status=1; done; \
+	wait $$drawn || status=1; cat build/signoff-drawn.log; exit $$status
 
 test: netlists gds unit signoff
 

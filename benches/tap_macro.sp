@@ -1,33 +1,33 @@
 reuvmon macro tap transfer, probed on the tap4 net of the top cell
 
-* The tap is measured with the rail good (NBOR high, BOR low), the state that the leaf-by-leaf tap bench holds.
-* At the trip point itself the macro's operating point would sit on the comparator's edge.
-.param pin_good=1.2
+* The whole IP has no reliable operating point at ss_cold (gmin and source stepping fail), so the transfer
+* is measured in a transient: the supply ramps up, the rail is held good at 1.2 V (NBOR high, BOR low, as the
+* leaf-by-leaf tap bench holds it), and a 10 mV sine at 100 MHz rides on the pin once NBOR is up.
+.param pin_good=1.2 ripple=10m frf=100e6 ton=26u
 xdut vdd 0 vmon vref nbor reuvmon
 .include ../spice/reuvmon.spice
 
 * SOURCES
-vvdd vdd 0 {vdd}
-vreference ref_source 0 {vref}
-rreference ref_source vref 1k
-vpin pin_source 0 dc {pin_good} ac 1
+.include rails.inc
+vpin pin_source 0 sin({pin_good} {ripple} {frf} {ton})
 rpin pin_source vmon 10
 cload nbor 0 1p
 
-.control
-save vmon xdut.tap4 nbor
-op
-let ratio_dc = v(xdut.tap4)/v(vmon)
-let nbor_dc_v = v(nbor)
-print ratio_dc nbor_dc_v
+* The step limit holds 20 points a cycle over the whole run, so that the peaks are read to a fraction of
+* a percent.
+.tran 0.5n {ton + 200n} 0 0.5n
 
-* TAP TRANSFER
-* The pass is taken against the pin node, so the source resistance drops out.
-ac dec 50 10 1e9
-let pass = 100*mag(v(xdut.tap4)/v(vmon))/mag(v(xdut.tap4)[0]/v(vmon)[0])
-meas ac pass_pct find pass at=100e6
-meas ac pass_min_pct min pass from=10e3 to=1e9
-meas ac pass_max_pct max pass from=10e3 to=1e9
-.endc
+* DC RATIO
+.meas tran nbor_v find v(nbor) at={ton - 10n}
+* fails, and so voids the run, unless NBOR is up before the sine starts
+.meas tran nbor_up_at when v(nbor)='vdd/2' rise=1 to={ton}
+.meas tran tap_dc avg v(xdut.tap4) from={ton - 100n} to={ton}
+.meas tran vmon_dc avg v(vmon) from={ton - 100n} to={ton}
+.meas tran ratio_dc param='tap_dc / vmon_dc'
 
+* TRANSFER AT 100 MHZ
+* over the last ten cycles, after ten to settle
+.meas tran tap_pp pp v(xdut.tap4) from={ton + 100n} to={ton + 200n}
+.meas tran vmon_pp pp v(vmon) from={ton + 100n} to={ton + 200n}
+.meas tran pass_pct param='100 * tap_pp / vmon_pp / ratio_dc + 0 * nbor_up_at'
 .end

@@ -52,6 +52,15 @@ proc place_leaf {leaf orient x y} {
     if {$orient eq ""} { getcell $leaf child 0 0 } else { getcell $leaf $orient child 0 0 }
 }
 
+# a leaf's outline in its own frame
+proc frame {leaf} {
+    load $leaf -quiet
+    select top cell
+    set values [box values]
+    load reuvmon -quiet
+    return $values
+}
+
 proc px {leaf net} { global port; return [lindex [dict get $port $leaf $net] 0] }
 proc py {leaf net} { global port; return [lindex [dict get $port $leaf $net] 1] }
 proc edge {leaf side} { global outline; return [lindex [dict get $outline $leaf] [lsearch {left bottom right top} $side]] }
@@ -118,21 +127,21 @@ dict for {net x} $left { dict set left $net [expr {$x0 + $x}] }
 set x_leaves [expr {$x0 + 15.0}]
 
 # bias in the corner left of the divider, above channel A
-place_leaf bias "" [expr {$x_leaves + 5.0}] [expr {$y_a + 13.5 + 70.9}]
+place_leaf bias "" [expr {$x_leaves - [lindex [frame bias] 0]}] [expr {$y_a + 13.5 - [lindex [frame bias] 1]}]
 
 # ROWS UNDER THE PREAMP
 # Row 1 holds refcheck and the comparator, whose pads face the OUTP and OUTN drops. Row 2 holds the
 # output cell, mirrored so that NBOR, BOR and KICK face the left side, and the por cell.
 set y_r1 [expr {[edge preamp bottom] - 4.0}]
-place_leaf refcheck "" [expr {$x_leaves + 6.5 + 25.075}] [expr {$y_r1 - 1.3}]
-place_leaf comparator "" [expr {162.0 + 40.62}] [expr {$y_r1 - 1.3}]
+place_leaf refcheck "" [expr {$x_leaves + 6.5 - [lindex [frame refcheck] 0]}] [expr {$y_r1 - [lindex [frame refcheck] 3]}]
+place_leaf comparator "" [expr {162.0 - [lindex [frame comparator] 0]}] [expr {$y_r1 - [lindex [frame comparator] 3]}]
 set y_r1_bottom [expr {min([edge refcheck bottom], [edge comparator bottom])}]
 set channel_c [dict create VSS 2.0 GOOD 3.5 PGOOD 5.0 POR_GOOD 6.5 VBP 8.0 VBN 9.5]
 dict for {net y} $channel_c { dict set channel_c $net [expr {$y_r1_bottom - $y}] }
 set y_r2 [expr {$y_r1_bottom - 12.0}]
-place_leaf output h [expr {$x_leaves + 167.74}] $y_r2
+place_leaf output h [expr {$x_leaves + [lindex [frame output] 2]}] [expr {$y_r2 - [lindex [frame output] 3]}]
 set x_gap [edge output right]
-place_leaf por "" [expr {$x_gap + 10.0 + 4.0}] $y_r2
+place_leaf por "" [expr {$x_gap + 10.0 - [lindex [frame por] 0]}] [expr {$y_r2 - [lindex [frame por] 3]}]
 set y_vss_b [expr {[edge output bottom] - 2.0}]
 
 # OUTLINE
@@ -268,7 +277,7 @@ lappend pins VREF metal3 [expr {$x0 + 0.5}] $y_vref
 # CHANNEL C
 # good from the comparator to the output cell, the power-good pair between refcheck, por and the output
 # cell, and VBP and VBN to the comparator and por
-set x_cmp [dict create OUT [expr {[edge comparator left] - 6.0}] VBP [expr {[edge comparator left] - 8.0}] VBN [expr {[edge comparator left] - 10.0}]]
+set x_cmp [dict create OUT [expr {$x_outn - 2.0}] VBP [expr {$x_outn - 4.0}] VBN [expr {$x_outn - 6.0}]]
 set x_drop [dict create GOOD 2.0 PGOOD 3.5 POR_GOOD 5.0 VBP 6.5 VBN 8.0]
 dict for {net x} $x_drop { dict set x_drop $net [expr {$x_gap + $x}] }
 pad_to [px comparator OUT] [py comparator OUT] [dict get $x_cmp OUT] [dict get $channel_c GOOD]

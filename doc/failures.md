@@ -99,3 +99,24 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **Tap transfer 102.8 % at code 0 with the sheet's C_B.** The 66.2 um C_B was set on the schematic. The extracted cell adds 46 fF of wiring on TAP, and the tap_io bench read 102.77 % at tt (`signoff sim signoff/divider_io.toml tap_io --corner tt --at code=0`, the layout of commit 8f3816e with C_B at 66.2 um). Fix: C_B at 66.55 um on a side in the sheet and the layout script, which reads 102.0 % at tt and 97.6 % at the lowest point, ff_hot and code -16 (`signoff run signoff/divider_io.toml` on commit 8f3816e).
 - **Step response 486 ns at ss_cold against 500 ns.** With the tap compensated to about 103 % at code 0 the step_io bench read 486 ns at ss_cold (schematic divider_io, extracted preamp and filters). The tap steps fully within 50 ns, and most of the delay is the preamplifier's recovery from 82 mV above the reference to 43 mV below, since 3.3 V puts the tap further above its trip than 1.2 V does on reuvmon. The switch gates also load the tap between the divider's resistive corner and the gate drivers' pole, so the transfer sags to 85 to 89 % near 0.6 MHz. Fix: C_B at 64.3 um on a side, which overcompensates the tap to 107.0 % at code 0 and tt (103.7 % at code -16 and ff_hot, 112.9 % at most), and the step reads 472 ns at ss_cold, 300 ns at tt and 183 ns at ff_hot on the extracted divider_io (`signoff run signoff/divider_io.toml` and `signoff sim signoff/reuvmon_io.toml step_io` on the working tree after commit 5346c5b).
 - **An error count of 3e-16 in the tied_io bench.** The bench counted NBOR's edges as the mean of an edge vector times its length, which at ss_cold came to 2 plus 3e-16 and failed the vmon_tied row in CI (commit 4194dd5) with no wrong state. Fix: the counts in tied_io and codeload_io are rounded to whole numbers.
+
+## Comparator, output, por, refcheck and bias layouts
+
+- **make reported success with no GDS for a cell without resistors.** The GDS fix-up stopped on a layout with no rppd or rhigh body by calling `sys.exit` with a message, and `klayout -zz` exits 0 and prints nothing in that case, so make deleted the raw file and went on (por, output and comparator, seen by each of the three helpers that drew them). Fix: a layout with no rppd_ or rhigh_ generator cell is written unchanged, a generator cell with no body and a body in any other cell print their message and exit 1, and the Makefile checks that the fix-up wrote its GDS. The LEF writer raises an exception instead, which KLayout does report.
+- **reuvmon_io's step at ss_cold rose to 509.6 ns against 500 ns with the first comparator layout.** The extraction put 12.4 fF on INP and 13.3 fF on INN (3.4 fF of it between the two tracks, which counts double for a differential step) and 15 fF on STAGE1, where the sheet had estimated 5 fF on STAGE1 and nothing on the inputs. On the schematic with lumped loads, the STAGE1 load added 23 ns and the input loads 35 ns. Fix: the pair row starts at the west end, the pads sit at their tracks' ends with no risers, INP and INN lie three tracks apart and the mirror is drawn M5 M4 M4 M5. INP now extracts at 8.8 fF, INN at 10.4 fF, and step_io reads 497.3 ns at ss_cold (`signoff sim signoff/reuvmon_io.toml step_io` on commit 5a4160a, with the 30 fF tap line estimate of that time).
+- **M7 of the comparator lost its gate in LVS.** With only the top gate head (`topc 1 botc 0`) the generator re-centres the device by 0.095 um, so the gate via missed the poly. Fix: both heads are kept, and the unused head of a device shorter than 1 um is padded for the metal1 area rule.
+- **NBOR oscillated while it was high (first output layout).** The FALL track ran beside KICK with 2.15 fF between them. FALL is held low by an eighth of a unit only, so each KICK edge lifted it to 0.68 V, M33 cleared TIMER, and GOOD, NBOR, BOR and KICK toggled without end (schmitt bench at tt, extracted, 59,000 time points in 60 s). Fix: VDD, TIMER, VSS and FALL take fixed tracks at the bottom of the channel. KICK to FALL is now 0.04 fF and the bench runs in 3 s.
+- **M1.d on the output cell's long units.** The generator's end pads on the w=0.3u units are under the metal1 area. Fix: each pad is grown away from the gate head.
+- **Schmitt levels that followed the comparator's slew.** With the comparator itself driving IN, the hysteresis read 175 mV at 2 mV/us on its input and 220 mV at 4 mV/us. Fix: the schmitt bench drives IN with a slow ramp behind 1 MOhm, about the comparator's output resistance.
+- **Two 1 um fingers for M3 and M4 of the bias cell moved every VBP copy by 4 %.** A common-centroid 1:1 pair needs two fingers each, and every copy in the other cells is built from 2 um fingers, so the unit current read 0.964 against 1.007 uA at tt (schematic). Fix: M3 and M4 stay single 2 um fingers, matched as a symmetric pair with dummies.
+- **The split start-up device sped the bias up.** M7 (0.3 x 600 um) is drawn as twelve series pieces of 50 um. The DC pull-up is the same (49.6 against 50.6 nA at 3.3 V with KICK at 0 V), but the bias settles in 7.1 instead of 8.6 us at tt and PGOOD comes 0.7 us later (powerup release 5.75 to 6.49 us, schematic copy of main with this change alone). A 600 um channel has a time constant near 20 us, longer than the 10 us ramp, which one quasi-static device does not model and twelve pieces model better. Every row is still met.
+- **Segmented R1 reads 0.95 % high.** Ten rppd segments read 134.4 against 133.2 kOhm for one 262 um device (standalone ngspice operating point), from the extra contact ends, and the extracted unit current is 0.992 against 1.007 uA on the schematic at tt. The sheet keeps 262 um.
+
+## Macro
+
+- **No TopVia1 or TopVia2 in the first macro GDS.** Magic cuts a via only where the painted contact holds one cut and its border: 0.62 um for via5 and 1.9 um for via6. The first stacks painted 0.42 and 0.9 um, so no top via was written and VDD, VSS and VMON reached only their TopMetal2 rails (LVS). Fix: via5 and via6 are painted 0.62 and 1.9 um square.
+- **Metal3 laid over a via wiped its cut.** A channel jog drawn after the via3 at its end replaced the contact with plain metal3, so CTRLP, CTRLN, VBP and VREF were open between their risers and jogs. Fix: the assembly script collects every via stack and draws them after all wires.
+- **Vias that the 5 nm grid shrank away.** Port places were taken from the middle of each label's 5 nm box, which falls between grid points, so a 0.2 um via3 square rounded to 0.195 um and Magic cut nothing. Fix: the label's own point is used, and every stack is snapped to the 5 nm grid.
+- **The move to the origin left pieces behind.** `select area` takes only what lies inside the box, so the pin stubs and wire ends that reached past the outline stayed put and failed TM2.a and M3.d. Fix: pins end exactly at the outline, and the whole is selected with a 10 um margin before the move, after which the script checks that the outline starts at (0, 0).
+- **VBP and OUTN shorted when the comparator was redrawn.** The comparator's pads moved and its outline narrowed by 4 um, and the drop x of its pads was taken from its left edge, so the VBP drop landed on the OUTN drop. Fix: every leaf is placed by its outline in its own frame, and the comparator's drops are set from the OUTN drop.
+- **The ring's VSS ties crowded the other VSS stacks (TM1.b).** Fix: a tie is skipped within 4 um of another stack on the VSS rail.
