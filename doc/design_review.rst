@@ -203,7 +203,8 @@ Review of the built design
 
 The design with its preamp drawn was run against cases beyond the
 specification's rows, among them the work that the plan names next. Cases 17
-to 20 concern the I/O variant and are entered with it.
+to 20 concern the I/O variant and are entered with it, cases 22 to 26 the
+drawn leaves and the macro.
 
 .. list-table::
    :header-rows: 1
@@ -299,13 +300,74 @@ to 20 concern the I/O variant and are entered with it.
        the macro extracts, takes it to about 95 %.
      - minor
      - The core divider is drawn and extracted, with C_B re-balanced for its
-       own tap wiring, and the tap line between the leaves is carried as a
-       30 fF estimate in the top level and in every deck that wires the
-       leaves by hand. divider_io is overcompensated to about 107 % at code 0
+       own tap wiring, and the tap line between the leaves is carried in the
+       top level and in every deck that wires the leaves by hand, first as a
+       30 fF estimate and now as the 18.7 fF of the macro's extraction. divider_io is overcompensated to about 107 % at code 0
        (106.4 % at tt in reuvmon_io), because the switch gates sag its
        transfer near 0.6 MHz and the step row at ss_cold needs the margin.
        It reads 101.6 to 112.3 % at codes -16, 0 and +15 at every corner.
      - tap row on the extracted divider (divider and reuvmon
        configurations); divider_io's row at codes -16, 0 and +15 (divider_io
-       and reuvmon_io configurations); the macro's tap row is not built yet
-       and stands in the pending list
+       and reuvmon_io configurations); the macro's tap row (case 22)
+   * - 22
+     - The tap line from the divider to the filters and preamp exists only in
+       the macro, so a leaf-by-leaf extraction cannot show what it does to
+       the tap transfer and the step, and an estimate can be wrong either way.
+     - serious
+     - The tap line leaves C_T's plate on TopMetal2 along the filters' VSS
+       rail and drops to the filters' input and the preamp's tap riser,
+       which has VSS risers on both sides. ``python3 -m model.tapline``
+       reads 18.7 fF on it (108.4 fF on the macro's tap net less 89.7 fF in
+       the divider's, filters' and preamp's own extractions), and that value
+       replaces the 30 fF estimate in the top level and the hand-wired
+       decks. On the macro's extraction the step reads 196, 274 and 134 ns
+       and the tap transfer 99.9, 101.5 and 98.4 % at tt, ss_cold and ff_hot
+       (``signoff run signoff/macro.toml`` on commit 04bfe73).
+     - step_response and tap_flatness rows on the macro (every corner);
+       every reuvmon row with the extracted tap line
+   * - 23
+     - reuvmon_io's step at ss_cold had 28 ns of margin on the leaves'
+       estimated wire loads. The drawn comparator put 12.4 and 13.3 fF on its
+       inputs (3.4 fF between them) and 15 fF on STAGE1, and the step read
+       509.6 ns.
+     - serious
+     - The comparator's inputs run on short tracks with their pads at the
+       track ends, three tracks apart, and the step reads 497.3 ns with the
+       30 fF tap-line estimate and 495.0 ns with the extracted 18.7 fF
+       (``signoff sim signoff/reuvmon_io.toml step_io --corner ss_cold`` on
+       commit 04bfe73). The margin is 5 ns, so any added load on the
+       comparator's inputs or the tap in the I/O variant must be simulated
+       against this row.
+     - step_response row of reuvmon_io (every corner)
+   * - 24
+     - The plan's 5 fF wire load on FALL hid how weak that node is. Drawn
+       beside KICK with 2.15 fF between them, FALL rose to 0.68 V on each
+       KICK edge, cleared TIMER, and NBOR oscillated while it was high.
+     - serious
+     - VDD, TIMER, VSS and FALL take fixed tracks at the bottom of the output
+       cell's channel, away from KICK, BOR and NBOR (KICK to FALL 0.04 fF).
+       The schmitt bench and the function, powerdown and supplydip benches
+       run clean on the extracted cell.
+     - schmitt_hysteresis row of the output cell; function, powerdown and
+       supplydip rows of reuvmon
+   * - 25
+     - The whole IP has no operating point at ss_cold that ngspice finds:
+       gmin stepping, source stepping and the transient operating point fail
+       on the extracted macro, so an AC tap bench cannot run there.
+     - minor
+     - The macro's tap bench ramps the supply as the power-up bench does,
+       holds the pin at 1.2 V and measures a 10 mV sine at 100 MHz after
+       NBOR is up, with 20 points a cycle. At tt it reads 99.93 %, against
+       100.07 % from the AC bench on the same extraction.
+     - tap_flatness row on the macro (every corner)
+   * - 26
+     - CI: the five drawn leaves and the macro add their own configurations
+       (the comparator's offset row samples 30 mismatch runs at each corner,
+       and the macro's tap bench takes about 3.5 minutes a corner), on a
+       budget where the two models configurations already took 50 minutes.
+     - serious
+     - ``make signoff`` runs the drawn configurations on two cores beside
+       the two models configurations, whose last minutes are a few long
+       single runs. The CI times of the final run are recorded with the
+       change.
+     - CI time of each configuration, recorded with each change

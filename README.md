@@ -33,13 +33,13 @@ The leaves are xschem schematics in `xschem/`, netlisted by the Makefile. The to
 | por | VDD VSS PGOOD VBP VBN | threshold-chain level detector and MIM hold timer |
 | refcheck | VDD VSS VREF POR_GOOD PGOOD VBP VBN | PMOS comparator of VREF against 0.135 of VDD, delayed pass, gate on the por cell's PGOOD, 0.23 to 0.49 uA sink on VREF |
 | bias | VDD VSS VBP VBN | rppd beta multiplier with start-up, 1 uA unit current |
-| reuvmon | VDD VSS VMON VREF NBOR | the leaves wired, TAP4 on the preamp, a 30 fF estimate of the tap line between the leaves |
+| reuvmon | VDD VSS VMON VREF NBOR | the leaves wired, TAP4 on the preamp, the tap line between the leaves as its extracted 18.7 fF |
 
 Every schematic is the source and is edited directly in xschem's file format. A short text beside each device gives the reason for its size.
 
 ## Results
 
-The preamp, the divider and the filters are drawn by `layout/preamp.tcl`, `layout/divider.tcl` and `layout/filters.tcl` (pictures in `doc/`), and each passes DRC, LVS and its own row in `signoff/preamp.toml`, `signoff/divider.toml` and `signoff/filters.toml`. Every row of `signoff/reuvmon.toml` simulates their extracted netlists (capacitance only), so the RF path from the pin to the preamp outputs is extracted. The comparator, output, por, refcheck and bias cells are still schematics with estimated wire loads. The tap line that joins the divider, the filters and the preamp is carried as a 30 fF capacitor on TAP4 in the top level and in every deck that wires the leaves by hand. It stays an estimate until the macro is drawn and extracted.
+Every leaf is drawn by its own Magic Tcl script in `layout/` and passes DRC, LVS and its own row in `signoff/CELL.toml` (section Layout and macro below). Every row of `signoff/reuvmon.toml` and `signoff/reuvmon_io.toml` simulates the extracted netlists of all the leaves (capacitance only). The leaves are assembled into one hard macro by `layout/macro.tcl`, which `signoff/macro.toml` checks as a whole. The tap line that joins the divider, the filters and the preamp is extracted only there, so the top level and every deck that wires the leaves by hand carry it as an 18.7 fF capacitor on TAP4, the value read from the macro's extraction.
 
 The corner figures below are from `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit f80c3f1, outside CI, which ended in SIGNOFF PASS with its three planted faults caught. The trip and reference-level rows give the mean and 3 sigma of 30 mismatch samples a corner. In the source column, "extracted RF path" means the preamp, divider and filters from their extracted netlists with every other cell as a schematic. The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions and the curves.
 
@@ -95,7 +95,37 @@ The Python model in `model/` runs as the command bench `model` and takes every p
 
 Six planted faults of reuvmon in `tests/faults/` (a seventh, of reuvmon_io, is described below) are patches that signoff applies to a copy of the project. In `signoff/reuvmon.toml`, `replica_tap_input` feeds the tap-side replica the tap itself, and `kick_to_ground` wires the kick network to VSS in the divider's sheet and layout script alike. Each must fail the function row at tt. The NBOR rise delay would hide a missing kick at NBOR, so the function bench also counts the comparator's own 'good' on the quick return to 1.118 V after NBOR falls. `rf_lowpass_short` draws both input low-pass resistors at 6.5 um instead of 390 um, in the filters sheet and layout script alike, and the model's band row must fail. In the run above it fails at ss_cold only (-17.90 mV against 15 mV, with -14.12 mV at tt and -10.21 mV at ff_hot), as recorded in `doc/model.md`. Three layout faults must fail LVS in their leaf's configuration: `replica_drain_on_main` straps the tap-side replica input's drain to OUTP in the preamp, `divider_cb_on_tap3` puts C_B's top plate on TAP3 instead of TAP4, and `gate_filter_ends_swapped` swaps the ends of the reference-side gate filter in the filters' net table, so C_G hangs on CTRLN.
 
-There is no synthesised logic in reuvmon. The only gates are sg13_hv transistors in the output cell, and the kit's standard cells run from the 1.2 V rail that reuvmon judges, so there is no OpenROAD flow, and signoff reports its logic checks as not applicable for that reason. Parts and rows not built yet stand in `signoff/pending` with their reasons, and CI prints that list. They are the macro with its LEF and the layouts of the comparator, output, por, refcheck and bias cells.
+There is no synthesised logic in reuvmon. The only gates are sg13_hv transistors in the output cell, and the kit's standard cells run from the 1.2 V rail that reuvmon judges, so there is no OpenROAD flow, and signoff reports its logic checks as not applicable for that reason. Parts and rows not built yet would stand in `signoff/pending` with their reasons, and CI prints that list. It is empty.
+
+## Layout and macro
+
+Each leaf is drawn by one short Magic Tcl script with the kit's device generators, and `make` builds its GDS. Its own configuration checks DRC and LVS and simulates one row on the extracted leaf alone. The figures below are from `signoff run` of each leaf's configuration (commit 04bfe73 for the five leaves drawn last), and the areas are those that signoff's LVS reports.
+
+| cell | area (um2) | matching | own row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| preamp | 39051 | input, degeneration, tail and mirror devices as unit fingers in common-centroid rows with dummies | both replica loop phase margins (deg) | at least 45 | in the results above | | |
+| divider | 14565 | rhigh units of one width in one interleaved array with dummies | tap transfer at 100 MHz (%) | at least 95 | in the results above | | |
+| filters | 5997 | the two low-passes and the two gate filters side by side and alike | RF left at INP_LP and INN_LP at 30 MHz (dB) | -35 to -20 | -23.8 | -25.1 | -22.4 |
+| comparator | 3085 | input pair and NMOS mirror common-centroid with dummies | input offset, mean and 3 sigma of 30 samples (mV) | -10 to 10 | -4.37 to 6.02 | -4.57 to 5.78 | -3.75 to 6.57 |
+| output | 7614 | compact, FALL and TIMER on quiet tracks | Schmitt hysteresis (mV) | 5 to 300 | 20.2 | 30.0 | 13.6 |
+| por | 5218 | compact | VDD at which PGOOD rises on a 2 ms ramp (V) | 2.0 to 2.8 | 2.393 | 2.617 | 2.142 |
+| refcheck | 5366 | pair common-centroid, R1 and R2 interleaved in one rhigh array | VREF at which PGOOD rises (V) | at most 0.55 | 0.444 | 0.404 | 0.485 |
+| bias | 6608 | M1 and M2 as five unit fingers common-centroid, R1 in equal segments with dummies | bias settled from the ramp start (us) | at most 15 | 7.03 | 10.85 | 6.73 |
+| divider_io | 24283 | as divider, with the trim segments in the same array | tap transfer at codes -16, 0 and +15 (%) | at least 95 | 103.7 to 111.9 | 104.7 to 112.9 | 102.2 to 110.4 |
+
+The macro is 404.6 x 344.1 um (139200 um2) and is shown in `doc/reuvmon_layout.png`. The filters sit upside down above the preamp's free corner, so their inputs face the preamp's port column, and the divider sits beside them with its TAP4 plate level with the filters' VSS rail. The bias cell fills the corner left of the divider, and refcheck, the comparator, the output cell and por stand in two rows under the preamp. A p+ ring on VSS surrounds every leaf. VDD comes in on a TopMetal2 rail along the left side and VSS on one along the right side. The tap line runs on TopMetal2 from C_T's plate along the filters' VSS rail and drops to the filters' input and the preamp's tap riser, which has a VSS riser on each side, and BOR, KICK and NBOR run down the far side of the macro.
+
+| pin | layer | edge |
+|---|---|---|
+| VDD | TopMetal2 | left |
+| VSS | TopMetal2 | right |
+| VMON | TopMetal2 | top |
+| VREF | Metal3 | left |
+| NBOR | Metal4 | bottom |
+
+`layout/lef.py` writes the LEF abstract from the built GDS (size, pins with their layers, every metal below TopMetal2 blocked over the outline and TopMetal2 where it is drawn), and `lef/reuvmon.lef` is its committed output, which `make lef` renews. `signoff/macro.toml` checks the LEF against the layout and against a fresh copy, passes DRC and LVS on the whole macro against `spice/reuvmon.spice` without its tap line capacitor, and runs the step and tap rows on the macro's extraction at every corner: 196, 274 and 134 ns, and 99.9, 101.5 and 98.4 % at tt, ss_cold and ff_hot (`signoff run signoff/macro.toml` on commit 04bfe73). The macro's tap bench measures a 10 mV sine at 100 MHz after power-up, because ngspice finds no operating point of the whole macro at ss_cold. `python3 -m model.tapline` reads the tap line from the macro's extraction as its tap net less the divider's, filters' and preamp's own, 108.4 fF less 89.7 fF.
+
+The planted layout fault `comparator_mirror_diode_swapped` ties the comparator mirror's gate to M4's drain instead of M5's in `layout/comparator.tcl`, and LVS in `signoff/comparator.toml` refuses it.
 
 ## reuvmon_io, the trimmed variant for the 3.3 V I/O rail
 

@@ -111,7 +111,24 @@ Every bench was run once more at four crossings of the corners (`make crossings`
 
 ## Layout
 
-The preamp, the divider and the filters are drawn, each by a short Magic Tcl script in `layout/`, and each passes DRC and LVS in its own configuration. Every row of the results above simulates their extracted netlists (capacitance only). The comparator, output, por, refcheck and bias cells are schematics with estimated wire loads, the tap line between the leaves is a 30 fF estimate until the macro is assembled, and no macro or LEF exists yet.
+reuvmon is delivered as one hard macro of 404.6 x 344.1 um (139200 um2), with the LEF abstract `lef/reuvmon.lef`. It passes DRC and LVS as a whole, and the step and tap rows hold on its own extraction at every corner (`signoff run signoff/macro.toml` on commit 04bfe73, extracted layout).
+
+![reuvmon macro layout](reuvmon_layout.png)
+
+| pin | layer | edge |
+|---|---|---|
+| VDD | TopMetal2 | left |
+| VSS | TopMetal2 | right |
+| VMON | TopMetal2 | top |
+| VREF | Metal3 | left |
+| NBOR | Metal4 | bottom |
+
+| row on the macro | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 196 | 274 | 134 |
+| tap transfer at 100 MHz (% of DC ratio) | at least 95 | 99.9 | 101.5 | 98.4 |
+
+Every metal below TopMetal2 is blocked over the whole outline in the LEF, and TopMetal2 where it is drawn. A p+ ring on VSS surrounds the leaves. The tap line between the divider, the filters and the preamp extracts at 18.7 fF, and the results above carry that value. Every leaf is drawn by its own Magic Tcl script in `layout/` and passes DRC and LVS in its own configuration, and every row of the results above simulates all leaves extracted (capacitance only). The README lists each leaf's area, matching and own row.
 
 ![preamp layout](preamp_layout.png)
 
