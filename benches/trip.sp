@@ -1,14 +1,11 @@
 * trip: falling and rising trip point at the pin on a slow ramp
 
 * SOURCES
-* The supply is held, so the run begins from the operating point and not on the ramp.
-vdd vddsrc 0 {vdd}
-rdd vddsrc vdd 1
-cdd vdd 0 100p
-vref refsrc 0 {vref}
-rref refsrc vref 1k
-* 1 mV/us down to 1.0 V and back
-vmon monsrc 0 pwl(0 1.2 10u 1.2 210u 1.0 230u 1.0 430u 1.2)
+* The supply ramps up from 0 V, so the run starts from the trivial operating point. With every leaf
+* extracted, a run that starts from the held supply's operating point failed to find it on 6 of 90 samples.
+.include rails.inc
+* 1 mV/us down to 1.0 V and back, once NBOR is up
+vmon monsrc 0 pwl(0 1.2 40u 1.2 240u 1.0 260u 1.0 460u 1.2)
 rmon monsrc vmon 10
 
 * CIRCUIT
@@ -16,9 +13,9 @@ xdut vdd 0 vmon vref nbor reuvmon
 cload nbor 0 1p
 .include ../spice/reuvmon.spice
 
-.tran 20n 430u 0 100n
-.meas tran nbor_start_v find v(nbor) at=9u
-.meas tran falling_v find v(vmon) when v(nbor)='vdd/2' fall=1 from=10u
-.meas tran rising_v find v(vmon) when v(nbor)='vdd/2' rise=1 from=220u
+.tran 20n 460u 0 100n
+.meas tran nbor_start_v find v(nbor) at=39u
+.meas tran falling_v find v(vmon) when v(nbor)='vdd/2' fall=1 from=40u
+.meas tran rising_v find v(vmon) when v(nbor)='vdd/2' rise=1 from=250u
 .meas tran hysteresis_mv param='1000*(rising_v-falling_v)'
 .end

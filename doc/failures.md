@@ -120,3 +120,8 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **The move to the origin left pieces behind.** `select area` takes only what lies inside the box, so the pin stubs and wire ends that reached past the outline stayed put and failed TM2.a and M3.d. Fix: pins end exactly at the outline, and the whole is selected with a 10 um margin before the move, after which the script checks that the outline starts at (0, 0).
 - **VBP and OUTN shorted when the comparator was redrawn.** The comparator's pads moved and its outline narrowed by 4 um, and the drop x of its pads was taken from its left edge, so the VBP drop landed on the OUTN drop. Fix: every leaf is placed by its outline in its own frame, and the comparator's drops are set from the OUTN drop.
 - **The ring's VSS ties crowded the other VSS stacks (TM1.b).** Fix: a tie is skipped within 4 um of another stack on the VSS rail.
+
+## Whole IP with every leaf extracted
+
+- **The held-supply operating point failed on some mismatch samples.** With all nine leaves extracted, ngspice found no operating point (gmin stepping, source stepping and the transient operating point all failed, every node at NaN) on 6 of the 90 trip runs (tt sample 26, ss_cold samples 13, 14, 19, 20 and 26) and on at least 4 trim_io runs of reuvmon_io (tt samples 3, 5, 18 and 24) in the CI run of commit 93729d0, which was stopped during reuvmon_io. The failure is numerical, not a circuit state: the same tt sample 26 finds its operating point with rshunt at 1e10, 1e11, 1e13 or 1e14 instead of 1e12, or with any one of the five new leaves as its schematic. Fix for the trip bench: the supply ramps up from 0 V as in the power-up bench, and the pin's schedule starts at 40 us, once NBOR is up. Sample 26 then reads a falling trip of 1.0929 V and 31.1 mV of hysteresis (its deck from that CI run, with the new sources, in ngspice alone). trim_io still starts each of its transients from the held supply's operating point and is not mended yet.
+- **The models configurations run about twice as long.** In the same CI run the function and burst runs took 1049 and 948 s against 524 and 526 s, the trip runs 2973 against 1310 CPU seconds, and reuvmon took 42 minutes (spec 1844 s, faults 683 s) against 24 minutes, with the drawn configurations running beside it on two cores. The whole CI is then well over the 60-minute aim, and no cut was found yet that keeps every row.
