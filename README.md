@@ -97,6 +97,8 @@ Six planted faults of reuvmon in `tests/faults/` (a seventh, of reuvmon_io, is d
 
 There is no synthesised logic in reuvmon. The only gates are sg13_hv transistors in the output cell, and the kit's standard cells run from the 1.2 V rail that reuvmon judges, so there is no OpenROAD flow, and signoff reports its logic checks as not applicable for that reason. Parts and rows not built yet would stand in `signoff/pending` with their reasons, and CI prints that list. It is empty.
 
+Open points: with every leaf extracted, CI is not green yet and runs over its 60-minute aim. In the last CI run (commit 93729d0, stopped during reuvmon_io) every drawn configuration and the macro ended in SIGNOFF PASS, but ngspice found no operating point for 6 of the 90 trip runs of reuvmon and for several trim_io runs of reuvmon_io, and reuvmon alone took 42 minutes. The trip bench now ramps the supply up instead (`doc/failures.md`, section Whole IP with every leaf extracted). trim_io and the CI time are not mended yet, and the rows in the results table above are from the runs they name, before the last five leaves were drawn.
+
 ## Layout and macro
 
 Each leaf is drawn by one short Magic Tcl script with the kit's device generators, and `make` builds its GDS. Its own configuration checks DRC and LVS and simulates one row on the extracted leaf alone. The figures below are from `signoff run` of each leaf's configuration (commit 04bfe73 for the five leaves drawn last), and the areas are those that signoff's LVS reports.
