@@ -62,6 +62,25 @@ proc tap {kind xa ya xb yb} {
     }
 }
 
+# horizontal tie carried up to metal3, used as a supply rail
+proc rail {kind x0 y x1} {
+    tap $kind $x0 [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
+    foreach {cut upper} {via1 metal2 via2 metal3} {
+        rect $upper $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
+        rect $cut [expr {$x0 + 0.2}] [expr {$y - 0.1}] [expr {$x1 - 0.2}] [expr {$y + 0.1}]
+    }
+}
+
+# common-centroid order: mirrored copies of the device list
+proc centroid {devices units} {
+    if {$units % 2} { error "common centroid needs an even unit count, not $units" }
+    set order {}
+    for {set i 0} {$i < $units / 2} {incr i} {
+        lappend order {*}$devices {*}[lreverse $devices]
+    }
+    return $order
+}
+
 # The kit's generators draw at the origin of the cell being edited, so each size is drawn once in a
 # cell of its own and placed as an instance centred on (x, y). The sourcing script names its own cell in
 # top_cell, which is loaded again after each drawing.

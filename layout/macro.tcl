@@ -114,7 +114,7 @@ place_leaf filters v $fx $fy
 # TAP4 strip between C_T and C_B, in the divider's frame, where TopVia2 meets it
 set divider_tap {118.0 -32.4}
 set y_tap [py filters VSS]
-set dx [expr {[edge filters left] - 4.0 - 129.56 - 1.5}]
+set dx [expr {[edge filters left] - 5.5 - [lindex [frame divider] 2]}]
 set dy [expr {$y_tap - [lindex $divider_tap 1]}]
 place_leaf divider "" $dx $dy
 

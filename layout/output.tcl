@@ -316,15 +316,8 @@ dict for {net s} $span {
 
 # RAILS
 # metal3 along the whole edge, with the n-tap under the VDD rail over the VDD well only
-proc rail {kind x0 x1 y} {
-    tap $kind $x0 [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
-    foreach {cut upper} {via1 metal2 via2 metal3} {
-        rect $upper $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
-        rect $cut [expr {$x0 + 0.2}] [expr {$y - 0.1}] [expr {$x1 - 0.2}] [expr {$y + 0.1}]
-    }
-}
-rail n [expr {$p_left + 0.7}] [expr {$vdd_well_right - 0.7}] $y_vdd
-rail p 0.3 [expr {$x_max - 0.3}] $y_vss
+rail n [expr {$p_left + 0.7}] $y_vdd [expr {$vdd_well_right - 0.7}]
+rail p 0.3 $y_vss [expr {$x_max - 0.3}]
 rect metal3 0 -$rail_h $x_max 0
 rect metal3 0 $y_bottom $x_max [expr {$y_bottom + $rail_h}]
 foreach net {VDD VSS} rail_y [list $y_vdd $y_vss] {

@@ -44,16 +44,6 @@ set ports {VDD VSS INP INN INP_LP INN_LP OUTP OUTN CTRLP GATEP CTRLN GATEN VBS V
 set top_cell preamp
 source [file join [file dirname [info script]] draw.tcl]
 
-# common-centroid order: mirrored copies of the device list
-proc centroid {devices units} {
-    if {$units % 2} { error "common centroid needs an even unit count, not $units" }
-    set order {}
-    for {set i 0} {$i < $units / 2} {incr i} {
-        lappend order {*}$devices {*}[lreverse $devices]
-    }
-    return $order
-}
-
 # PLACEMENT OF ONE ROW
 # Every unit is an nf=1 device with gate heads at top and bottom. Terminals leave the row up on metal4
 # or down on metal2, so stubs from the rows above and below a channel never meet.
@@ -166,15 +156,6 @@ proc track_wire {chan net x0 x1} {
     global track
     set y [dict get $track $chan $net]
     rect metal3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
-}
-
-# horizontal strip carried up to metal3, used as a supply track
-proc rail {kind x0 y x1} {
-    tap $kind $x0 [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
-    foreach {cut upper} {via1 metal2 via2 metal3} {
-        rect $upper $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
-        rect $cut [expr {$x0 + 0.2}] [expr {$y - 0.1}] [expr {$x1 - 0.2}] [expr {$y + 0.1}]
-    }
 }
 
 load preamp -quiet

@@ -41,15 +41,6 @@ set ports {VDD VSS VREF POR_GOOD PGOOD VBP VBN}
 set top_cell refcheck
 source [file join [file dirname [info script]] draw.tcl]
 
-proc centroid {devices units} {
-    if {$units % 2} { error "common centroid needs an even unit count, not $units" }
-    set order {}
-    for {set i 0} {$i < $units / 2} {incr i} {
-        lappend order {*}$devices {*}[lreverse $devices]
-    }
-    return $order
-}
-
 # Every unit is an nf=1 device with gate heads at top and bottom. On a short device the gate pad stands
 # 0.5 um out and towards a terminal that leaves the other way, so that gate and drain stubs keep their
 # spacing. Terminals leave the row up on metal4 or down on metal2, or stay local for a strap in metal1.
@@ -138,15 +129,6 @@ proc connect {above below} {
         dict lappend reach [list $chan $net] $x
     }
     set pins {}
-}
-
-# horizontal tie carried up to metal3, used as a supply rail
-proc rail {kind x0 y x1} {
-    tap $kind $x0 [expr {$y - 0.5}] $x1 [expr {$y + 0.5}]
-    foreach {cut upper} {via1 metal2 via2 metal3} {
-        rect $upper $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
-        rect $cut [expr {$x0 + 0.2}] [expr {$y - 0.1}] [expr {$x1 - 0.2}] [expr {$y + 0.1}]
-    }
 }
 
 load refcheck -quiet
