@@ -101,19 +101,19 @@ Open points: with every leaf extracted, CI is not green yet and runs over its 60
 
 ## Layout and macro
 
-Each leaf is drawn by one short Magic Tcl script with the kit's device generators, and `make` builds its GDS. Its own configuration checks DRC and LVS and simulates one row on the extracted leaf alone. The figures below are from `signoff run` of each leaf's configuration (commit 04bfe73 for the five leaves drawn last), and the areas are those that signoff's LVS reports.
+Each leaf is drawn by one short Magic Tcl script with the kit's device generators, and `make` builds its GDS. Its own configuration checks DRC and LVS and simulates one row on the extracted leaf alone. The figures and areas below are from the leaves' configurations in the CI run of commit 93729d0, where each ended in SIGNOFF PASS, on the extracted layouts (that run was stopped later, during reuvmon_io, see Open points). The preamp's and the divider's own rows are in the results table above.
 
 | cell | area (um2) | matching | own row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| preamp | 39051 | input, degeneration, tail and mirror devices as unit fingers in common-centroid rows with dummies | both replica loop phase margins (deg) | at least 45 | in the results above | | |
-| divider | 14565 | rhigh units of one width in one interleaved array with dummies | tap transfer at 100 MHz (%) | at least 95 | in the results above | | |
+| preamp | 39051 | input, degeneration, tail and mirror devices as unit fingers in common-centroid rows with dummies | both replica loop phase margins (deg) | at least 45 | in the results table | | |
+| divider | 14565 | rhigh units of one width in one interleaved array with dummies | tap transfer at 100 MHz (%) | at least 95 | in the results table | | |
 | filters | 5997 | the two low-passes and the two gate filters side by side and alike | RF left at INP_LP and INN_LP at 30 MHz (dB) | -35 to -20 | -23.8 | -25.1 | -22.4 |
 | comparator | 3085 | input pair and NMOS mirror common-centroid with dummies | input offset, mean and 3 sigma of 30 samples (mV) | -10 to 10 | -4.37 to 6.02 | -4.57 to 5.78 | -3.75 to 6.57 |
 | output | 7614 | compact, FALL and TIMER on quiet tracks | Schmitt hysteresis (mV) | 5 to 300 | 20.2 | 30.0 | 13.6 |
 | por | 5218 | compact | VDD at which PGOOD rises on a 2 ms ramp (V) | 2.0 to 2.8 | 2.393 | 2.617 | 2.142 |
 | refcheck | 5366 | pair common-centroid, R1 and R2 interleaved in one rhigh array | VREF at which PGOOD rises (V) | at most 0.55 | 0.444 | 0.404 | 0.485 |
 | bias | 6608 | M1 and M2 as five unit fingers common-centroid, R1 in equal segments with dummies | bias settled from the ramp start (us) | at most 15 | 7.03 | 10.85 | 6.73 |
-| divider_io | 24283 | as divider, with the trim segments in the same array | tap transfer at codes -16, 0 and +15 (%) | at least 95 | 103.7 to 111.9 | 104.7 to 112.9 | 102.2 to 110.4 |
+| divider_io | 24283 | as divider, with the trim segments in the same array | tap transfer at codes -16, 0 and +15 (%) | at least 95 | 103.8 to 112.0 | 104.8 to 113.1 | 102.4 to 110.5 |
 
 The macro is 404.6 x 344.1 um (139200 um2) and is shown in `doc/reuvmon_layout.png`. The filters sit upside down above the preamp's free corner, so their inputs face the preamp's port column, and the divider sits beside them with its TAP4 plate level with the filters' VSS rail. The bias cell fills the corner left of the divider, and refcheck, the comparator, the output cell and por stand in two rows under the preamp. A p+ ring on VSS surrounds every leaf. VDD comes in on a TopMetal2 rail along the left side and VSS on one along the right side. The tap line runs on TopMetal2 from C_T's plate along the filters' VSS rail and drops to the filters' input and the preamp's tap riser, which has a VSS riser on each side, and BOR, KICK and NBOR run down the far side of the macro.
 
@@ -125,7 +125,7 @@ The macro is 404.6 x 344.1 um (139200 um2) and is shown in `doc/reuvmon_layout.p
 | VREF | Metal3 | left |
 | NBOR | Metal4 | bottom |
 
-`layout/lef.py` writes the LEF abstract from the built GDS (size, pins with their layers, every metal below TopMetal2 blocked over the outline and TopMetal2 where it is drawn), and `lef/reuvmon.lef` is its committed output, which `make lef` renews. `signoff/macro.toml` checks the LEF against the layout and against a fresh copy, passes DRC and LVS on the whole macro against `spice/reuvmon.spice` without its tap line capacitor, and runs the step and tap rows on the macro's extraction at every corner: 196, 274 and 134 ns, and 99.9, 101.5 and 98.4 % at tt, ss_cold and ff_hot (`signoff run signoff/macro.toml` on commit 04bfe73). The macro's tap bench measures a 10 mV sine at 100 MHz after power-up, because ngspice finds no operating point of the whole macro at ss_cold. `python3 -m model.tapline` reads the tap line from the macro's extraction as its tap net less the divider's, filters' and preamp's own, 108.4 fF less 89.7 fF.
+`layout/lef.py` writes the LEF abstract from the built GDS (size, pins with their layers, every metal below TopMetal2 blocked over the outline and TopMetal2 where it is drawn), and `lef/reuvmon.lef` is its committed output, which `make lef` renews. `signoff/macro.toml` checks the LEF against the layout and against a fresh copy, passes DRC and LVS on the whole macro against `spice/reuvmon.spice` without its tap line capacitor, and runs the step and tap rows on the macro's extraction at every corner: 196, 274 and 134 ns, and 99.9, 101.5 and 98.4 % at tt, ss_cold and ff_hot (CI run of commit 93729d0, SIGNOFF PASS, extracted layout). The macro's tap bench measures a 10 mV sine at 100 MHz after power-up, because ngspice finds no operating point of the whole macro at ss_cold. `python3 -m model.tapline` reads the tap line from the macro's extraction as its tap net less the divider's, filters' and preamp's own, 108.4 fF less 89.7 fF.
 
 The planted layout fault `comparator_mirror_diode_swapped` ties the comparator mirror's gate to M4's drain instead of M5's in `layout/comparator.tcl`, and LVS in `signoff/comparator.toml` refuses it.
 

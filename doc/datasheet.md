@@ -111,7 +111,7 @@ Every bench was run once more at four crossings of the corners (`make crossings`
 
 ## Layout
 
-reuvmon is delivered as one hard macro of 404.6 x 344.1 um (139200 um2), with the LEF abstract `lef/reuvmon.lef`. It passes DRC and LVS as a whole, and the step and tap rows hold on its own extraction at every corner (`signoff run signoff/macro.toml` on commit 04bfe73, extracted layout).
+reuvmon is delivered as one hard macro of 404.6 x 344.1 um (139200 um2), with the LEF abstract `lef/reuvmon.lef`. It passes DRC and LVS as a whole, and the step and tap rows hold on its own extraction at every corner (CI run of commit 93729d0, extracted layout).
 
 ![reuvmon macro layout](reuvmon_layout.png)
 
