@@ -135,17 +135,25 @@ unit:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
-# The two models configurations spend their last minutes on a few long runs, so the drawn cells' own
-# configurations and the macro run beside them on two more cores and print when both streams are done.
+# The two models configurations run side by side, each on half of the cores, and the drawn cells' own
+# configurations and the macro run beside them on two more. reuvmon prints as it runs, the other two
+# streams' logs and their verdict lines when all are done.
 MODELS_CONFIGS := signoff/reuvmon.toml signoff/reuvmon_io.toml
 DRAWN_CONFIGS := $(filter-out $(MODELS_CONFIGS),$(CONFIGS))
+HALF_CORES := $(shell echo $$(( ($$(nproc) + 1) / 2 )))
 
 signoff: netlists gds
 	@mkdir -p build
 	@( status=0; for config in $(DRAWN_CONFIGS); do signoff run $$config -j 2 || status=1; done; exit $$status ) \
 		>build/signoff-drawn.log 2>&1 & drawn=$$!; \
-	status=0; for config in $(MODELS_CONFIGS); do signoff run $$config || status=1; done; \
-	wait $$drawn || status=1; cat build/signoff-drawn.log; exit $$status
+	signoff run signoff/reuvmon_io.toml -j $(HALF_CORES) >build/signoff-reuvmon_io.log 2>&1 & io=$$!; \
+	( signoff run signoff/reuvmon.toml -j $(HALF_CORES); echo $$? >build/signoff-reuvmon.status ) 2>&1 \
+		| tee build/signoff-reuvmon.log; \
+	status=0; [ "$$(cat build/signoff-reuvmon.status)" = 0 ] || status=1; \
+	wait $$io || status=1; wait $$drawn || status=1; \
+	cat build/signoff-reuvmon_io.log build/signoff-drawn.log; \
+	echo "Verdicts:"; grep -h "^SIGNOFF " build/signoff-reuvmon.log build/signoff-reuvmon_io.log build/signoff-drawn.log; \
+	exit $$status
 
 test: netlists gds unit signoff
 

@@ -34,7 +34,8 @@ set total_errors = 0
 foreach run 0 1
   alterparam run=$run
   reset
-  tran 1n 49u 0 1n
+  * At most 10 ns a step, as in the function bench, whose CW the error control resolves alike at 1 ns.
+  tran 5n 49u 0 10n
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   let last = length(time) - 1
   meas tran start_v find v(nbor) at=34u

@@ -34,7 +34,9 @@ xdut vdd 0 vmon vref nbor reuvmon
 cload nbor 0 1p
 .include ../spice/reuvmon.spice
 
-.tran 0.5n 81u 0 1n
+* The error control resolves the CW: with steps of at most 1 ns, the extracted IP at tt gave the same
+* checkpoints and CW peak to five digits in 1.4 times the time of this 10 ns bound.
+.tran 5n 81u 0 10n
 
 * CHECKPOINTS
 .meas tran powered_min_v min v(nbor) from=35u to=40u

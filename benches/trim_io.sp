@@ -3,8 +3,9 @@
 .param code=0
 
 * SOURCES
-* The supply is held, so every transient begins from the operating point.
-vdd vddsrc 0 {vdd}
+* Every transient ramps the supply from 1.5 V to the corner's level in 10 us, as the trip bench does, and
+* starts the pin's schedule at 30 us, once NBOR is up (at most 22 us at the corners).
+vdd vddsrc 0 pwl(0 1.5 10u {vdd})
 rdd vddsrc vdd 1
 cdd vdd 0 100p
 vref refsrc 0 {vref}
@@ -25,11 +26,10 @@ rtemp tempflag 0 1meg
 .control
 * Each analysis starts a new plot, so what the search carries over is kept in shell variables.
 save v(vmon) v(nbor) v(vdd) v(tempflag)
+* The operating point, at the ramp's start, gives the corner's temperature.
 op
 let corner_temp = v(tempflag)
-let half = v(vdd) / 2
 set corner_temp = $&corner_temp
-set half = $&half
 set target = 2.90
 * Trip against code from the unit counts: 645.33 quarter-unit steps make up the whole divider at code 0.
 set steps_per_ratio = 645.33
@@ -39,9 +39,12 @@ set step_v = $&step_v
 * UNTRIMMED TRIP AT 27 C
 * 4 mV/us from 2.99 V to 2.81 V, 3 % either side of the target, fast enough for the code estimate
 option temp=27
-alter @vmon[pwl] = [ 0 2.99 2u 2.99 47u 2.81 ]
-tran 20n 47u 0 100n
-meas tran untrimmed_v find v(vmon) when v(nbor)=$half fall=1 from=2u
+alter @vmon[pwl] = [ 0 2.99 32u 2.99 77u 2.81 ]
+tran 20n 77u 0 100n
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+set half = $&half
+meas tran nbor_start_v find v(nbor) at=30u
+meas tran untrimmed_v find v(vmon) when v(nbor)=$half fall=1 from=32u
 set untrimmed_v = $&untrimmed_v
 
 * CODE FROM THE STEP TABLE
@@ -60,9 +63,9 @@ while $tries lt 3
   alterparam code=$wanted
   reset
   option temp=27
-  alter @vmon[pwl] = [ 0 2.98 2u 2.98 4u 2.92 44u 2.88 ]
-  tran 20n 44u 0 100n
-  meas tran confirm_v find v(vmon) when v(nbor)=$half fall=1 from=4u
+  alter @vmon[pwl] = [ 0 2.98 32u 2.98 34u 2.92 74u 2.88 ]
+  tran 20n 74u 0 100n
+  meas tran confirm_v find v(vmon) when v(nbor)=$half fall=1 from=34u
   let error = confirm_v - $target
   let turned = ($tries gt 0) & (error * $best_error lt 0)
   let tries = $tries + 1
@@ -85,29 +88,25 @@ let confirmed_v = $target + $best_error
 let tries = $tries
 print code confirmed_v tries
 
-* TRIMMED TRIP AND HYSTERESIS AT THE CORNER'S TEMPERATURE
-* down at 1 mV/us from 25 mV above the target to 25 mV below, then up at 3 mV/us to 2.97 V
+* TRIMMED TRIP, HYSTERESIS AND DIP AT THE CORNER'S TEMPERATURE
+* One transient: down at 1 mV/us from 25 mV above the target to 25 mV below, up at 3 mV/us to 2.97 V,
+* then the pin to 3.3 V and a dip to 2.8 V for 10 us, and back to 2.97 V, the rail's minimum.
 alterparam code=$best_code
 reset
 option temp=$corner_temp
-alter @vmon[pwl] = [ 0 2.98 2u 2.98 4u 2.925 54u 2.875 57u 2.875 89u 2.97 ]
-tran 20n 89u 0 100n
-meas tran trimmed_v find v(vmon) when v(nbor)=$half fall=1 from=4u
-meas tran rising_v find v(vmon) when v(nbor)=$half rise=1 from=54u
+alter @vmon[pwl] = [ 0 2.98 32u 2.98 34u 2.925 84u 2.875 87u 2.875 119u 2.97 120u 3.3 125u 3.3 126u 2.8 136u 2.8 137u 2.97 ]
+tran 20n 160u 0 100n
+meas tran trimmed_v find v(vmon) when v(nbor)=$half fall=1 from=34u
+meas tran rising_v find v(vmon) when v(nbor)=$half rise=1 from=84u
 let hysteresis_mv = 1000 * (rising_v - trimmed_v)
 let trimmed_error_mv = 1000 * (trimmed_v - $target)
 print hysteresis_mv trimmed_error_mv
-
-* DIP AND RETURN
-* the pin from 3.3 V to 2.8 V for 10 us, then back to 2.97 V, the rail's minimum
-alter @vmon[pwl] = [ 0 3.3 5u 3.3 6u 2.8 16u 2.8 17u 2.97 ]
-tran 20n 40u 0 100n
-meas tran dip_low_v min v(nbor) from=6u to=17u
-meas tran dip_end_v find v(nbor) at=37u
-let dip_errors = (dip_low_v gt 0.1 * v(vdd)[0]) + (dip_end_v lt 0.9 * v(vdd)[0])
+meas tran dip_low_v min v(nbor) from=126u to=137u
+meas tran dip_end_v find v(nbor) at=157u
+let dip_errors = (dip_low_v gt 0.2 * $half) + (dip_end_v lt 1.8 * $half)
 print dip_low_v dip_end_v dip_errors
-meas tran dip_release_at when v(nbor)=$half rise=1 from=17u
-let dip_release_us = 1e6 * (dip_release_at - 17u)
+meas tran dip_release_at when v(nbor)=$half rise=1 from=137u
+let dip_release_us = 1e6 * (dip_release_at - 137u)
 print dip_release_us
 .endc
 .end

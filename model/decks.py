@@ -3,6 +3,11 @@ import pathlib
 from .netlist import copy_line
 from .variants import VARIANTS, divider_lines
 
+SPARSE = """\
+* Sparse 1.3, as the model was fitted and tested with: the configurations ask for KLU, under which the
+* kit's resistors gave singular-matrix warnings in the loop range deck, and the noise analysis needs Sparse.
+.option sparse"""
+
 PREAMP_PORTS = ["vdd", "vss", "inp", "inn", "inp_lp", "inn_lp", "outp", "outn", "ctrlp", "gatep", "ctrln", "gaten", "vbs", "vbp"]
 CLOSED = ["vdd", "0", "tap4", "vref", "inp_lp", "inn_lp", "outp", "outn", "ctrlp", "gatep", "ctrln", "gaten", "vbs", "vbp"]
 PLAIN = ["vdd", "0", "tap4", "vref", "inp_lp", "inn_lp", "outp", "outn", "ctrlp", "vbs", "ctrln", "vbs", "vbs", "vbp"]
@@ -27,6 +32,7 @@ ccw cwout vmon 10n
 """ if tee else f"vmon vmon 0 {pin} ac 1\n"
     return f"""\
 .include {header}
+{SPARSE}
 .include {netlist}
 {divider_lines(variant)}* tap line from the divider to the filters and preamp, 18.7 fF in the macro's extraction (python3 -m model.tapline)
 xtapline tap4 0 cparasitic C=18.7f
@@ -76,7 +82,7 @@ def pwl(values):
 
 def paths(header, copies, points, name):
     """Each branch copied alone, its terminals driven along the RF cycle by a DC sweep of the phase index."""
-    lines = [f"* model device paths, {name}", f".include {header}", "vidx idx 0 0"]
+    lines = [f"* model device paths, {name}", f".include {header}", SPARSE, "vidx idx 0 0"]
     for number, (branch, waves) in enumerate(copies):
         rename = {net: f"c{number}_{net}" for net in branch.nets}
         for net in branch.nets:
@@ -112,4 +118,4 @@ def rf_transient(header, netlist, bench, root, parameters=None):
     body = "\n".join(line for line in body.splitlines() if line.strip().lower() != ".end")
     # The last .param of a name wins, so the bench's own defaults stay in place above these.
     settings = "".join(f".param {name}={value:g}\n" for name, value in (parameters or {}).items())
-    return f"* {bench} inside the model bench\n.include {header}\n.include {netlist}\n{body}\n{settings}.end\n"
+    return f"* {bench} inside the model bench\n.include {header}\n{SPARSE}\n.include {netlist}\n{body}\n{settings}.end\n"
