@@ -3,14 +3,16 @@
 .param code=0
 
 * SOURCES
-* Every transient ramps the supply from 1.5 V to the corner's level in 10 us, as the trip bench does, and
-* starts the pin's schedule at 30 us, once NBOR is up (at most 22 us at the corners).
+* Every transient ramps the supply from 1.5 V to the corner's level in 10 us, as the trip bench does, and the
+* pin from 0 V to its first level with it, so the I/O divider has no voltage at the operating point, which
+* failed on 5 of 30 tt samples with the pin at 3 V. The pin's schedule starts at 30 us, once NBOR is up (at
+* most 22 us at the corners).
 vdd vddsrc 0 pwl(0 1.5 10u {vdd})
 rdd vddsrc vdd 1
 cdd vdd 0 100p
 vref refsrc 0 {vref}
 rref refsrc vref 1k
-vmon monsrc 0 pwl(0 3.0 1u 3.0)
+vmon monsrc 0 pwl(0 0 1u 0)
 rmon monsrc vmon 10
 
 * CIRCUIT
@@ -39,7 +41,7 @@ set step_v = $&step_v
 * UNTRIMMED TRIP AT 27 C
 * 4 mV/us from 2.99 V to 2.81 V, 3 % either side of the target, fast enough for the code estimate
 option temp=27
-alter @vmon[pwl] = [ 0 2.99 32u 2.99 77u 2.81 ]
+alter @vmon[pwl] = [ 0 0 10u 2.99 32u 2.99 77u 2.81 ]
 tran 20n 77u 0 100n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 set half = $&half
@@ -54,8 +56,8 @@ set wanted = $&wanted
 
 * CONFIRMING TRANSIENTS AT 27 C
 * 1 mV/us through the target, 20 mV either side; a confirmed trip more than half a step off moves the code once
-* more, at most twice, until the error changes sign, and the code nearest the target is kept. Each transient starts at 2.98 V, above every
-* rising trip, because inside the hysteresis the operating point may settle with NBOR low.
+* more, at most twice, until the error changes sign, and the code nearest the target is kept. Each transient holds the pin at 2.98 V, above every
+* rising trip, until 32 us, so that NBOR is released before the pin falls.
 set best_code = $wanted
 set best_error = 1
 set tries = 0
@@ -63,7 +65,7 @@ while $tries lt 3
   alterparam code=$wanted
   reset
   option temp=27
-  alter @vmon[pwl] = [ 0 2.98 32u 2.98 34u 2.92 74u 2.88 ]
+  alter @vmon[pwl] = [ 0 0 10u 2.98 32u 2.98 34u 2.92 74u 2.88 ]
   tran 20n 74u 0 100n
   meas tran confirm_v find v(vmon) when v(nbor)=$half fall=1 from=34u
   let error = confirm_v - $target
@@ -94,7 +96,7 @@ print code confirmed_v tries
 alterparam code=$best_code
 reset
 option temp=$corner_temp
-alter @vmon[pwl] = [ 0 2.98 32u 2.98 34u 2.925 84u 2.875 87u 2.875 119u 2.97 120u 3.3 125u 3.3 126u 2.8 136u 2.8 137u 2.97 ]
+alter @vmon[pwl] = [ 0 0 10u 2.98 32u 2.98 34u 2.925 84u 2.875 87u 2.875 119u 2.97 120u 3.3 125u 3.3 126u 2.8 136u 2.8 137u 2.97 ]
 tran 20n 160u 0 100n
 meas tran trimmed_v find v(vmon) when v(nbor)=$half fall=1 from=34u
 meas tran rising_v find v(vmon) when v(nbor)=$half rise=1 from=84u
