@@ -135,18 +135,21 @@ unit:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
-# The two models configurations run side by side, each on half of the cores, and the drawn cells' own
+# The two models configurations run side by side, each on about half of the cores, and the drawn cells' own
 # configurations and the macro run beside them on two more. reuvmon prints as it runs, the other two
 # streams' logs and their verdict lines when all are done.
 MODELS_CONFIGS := signoff/reuvmon.toml signoff/reuvmon_io.toml
 DRAWN_CONFIGS := $(filter-out $(MODELS_CONFIGS),$(CONFIGS))
 HALF_CORES := $(shell echo $$(( ($$(nproc) + 1) / 2 )))
+# reuvmon_io has the most CPU time, in the 90 trim searches, so it takes the cores that the drawn stream and
+# reuvmon leave when they end, and two jobs more than its half while all three run.
+IO_JOBS := $(shell echo $$(( ($$(nproc) + 1) / 2 + 2 )))
 
 signoff: netlists gds
 	@mkdir -p build
 	@( status=0; for config in $(DRAWN_CONFIGS); do signoff run $$config -j 2 || status=1; done; exit $$status ) \
 		>build/signoff-drawn.log 2>&1 & drawn=$$!; \
-	signoff run signoff/reuvmon_io.toml -j $(HALF_CORES) >build/signoff-reuvmon_io.log 2>&1 & io=$$!; \
+	signoff run signoff/reuvmon_io.toml -j $(IO_JOBS) >build/signoff-reuvmon_io.log 2>&1 & io=$$!; \
 	( signoff run signoff/reuvmon.toml -j $(HALF_CORES); echo $$? >build/signoff-reuvmon.status ) 2>&1 \
 		| tee build/signoff-reuvmon.log; \
 	status=0; [ "$$(cat build/signoff-reuvmon.status)" = 0 ] || status=1; \
