@@ -371,3 +371,29 @@ drawn leaves and the macro.
        single runs. The CI times of the final run are recorded with the
        change.
      - CI time of each configuration, recorded with each change
+   * - 27
+     - With every leaf extracted, the held supply's operating point failed
+       on some mismatch samples (6 of 90 trip runs, at least 4 trim_io
+       runs), and a supply ramp from 0 V stopped on others at ss_cold: the
+       bias cell's start-up chain of twelve PMOS pieces leaves nodes of a
+       fraction of a fF between them, which the model swings by volts while
+       VDD is under their threshold.
+     - serious
+     - The trip and trim_io benches ramp the supply from 1.5 V, above the
+       chain's threshold and below every power-on level, and trim_io's pin
+       rises from 0 V with the supply. All 90 trip and 90 trim_io runs end
+       with a value in the CI run of commit 2f8ec10. A ramp from 0 V is
+       still what the power-up benches run, at the nominal sample only.
+     - trip_falling, hysteresis, trimmed_trip, untrimmed_in_range and
+       dip_and_return rows (30 samples at every corner)
+   * - 28
+     - CI took 78 minutes and failed with every leaf extracted (commit
+       3d5ee7e): every run of the whole IP took about twice as long.
+     - serious
+     - KLU in every configuration but the comparator's, 10 ns step bounds
+       in the function and burst benches, a shorter trip ramp, trim_io's
+       last two transients merged, and the two models configurations side
+       by side. The CI run of commit 2f8ec10 took 56.3 minutes and 403 CPU
+       minutes on 8 cores; on fewer cores it grows about as the CPU minutes
+       over the cores.
+     - CI time of each configuration, recorded with each change

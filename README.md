@@ -41,34 +41,34 @@ Every schematic is the source and is edited directly in xschem's file format. A 
 
 Every leaf is drawn by its own Magic Tcl script in `layout/` and passes DRC, LVS and its own row in `signoff/CELL.toml` (section Layout and macro below). Every row of `signoff/reuvmon.toml` and `signoff/reuvmon_io.toml` simulates the extracted netlists of all the leaves (capacitance only). The leaves are assembled into one hard macro by `layout/macro.tcl`, which `signoff/macro.toml` checks as a whole. The tap line that joins the divider, the filters and the preamp is extracted only there, so the top level and every deck that wires the leaves by hand carry it as an 18.7 fF capacitor on TAP4, the value read from the macro's extraction.
 
-The corner figures below are from `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit f80c3f1, outside CI, which ended in SIGNOFF PASS with its three planted faults caught. The trip and reference-level rows give the mean and 3 sigma of 30 mismatch samples a corner. In the source column, "extracted RF path" means the preamp, divider and filters from their extracted netlists with every other cell as a schematic. The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions and the curves.
+The corner figures below are from the CI run of commit 2f8ec10 (`.ci/run` on a clean clone, where `signoff run signoff/reuvmon.toml` ended in SIGNOFF PASS with its three planted faults caught). The trip and reference-level rows give the mean and 3 sigma of 30 mismatch samples a corner. In the source column, "extracted" means all nine leaves from their extracted netlists (capacitance only) with the 18.7 fF tap line. The datasheet (`doc/datasheet.md`) gives the pins, the operating conditions and the curves.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0810 to 1.1144 | 1.0816 to 1.1141 | 1.0811 to 1.1146 | extracted RF path |
-| hysteresis (mV) | 20 to 40 | 31.5 | 31.9 | 30.5 | extracted RF path |
-| trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.20 | +0.30 | +0.15 | extracted RF path |
-| trip shift, worst of 30 MHz to 1 GHz at 0.5 V peak (mV) | -15 to 15 | -0.61 | -0.54 | -0.61 | model |
-| model minus extracted on the 100 MHz shift (mV) | -3 to 3 | -0.02 | | | model and extracted RF path |
-| plain-pair shift at 100 MHz, model over extracted | 0.9 to 1.1 | 0.905 | | | model and extracted RF path |
-| trip shift, 1 V peak CW at 100 MHz, stretch, model (mV) | -10 to 10 | +0.76 | +0.88 | +0.63 | model |
-| trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.09 | +1.17 | +0.72 | extracted RF path |
-| tap transfer at 100 MHz (% of DC ratio) | at least 95 | 100.0 | 101.2 | 98.4 | extracted RF path |
-| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 172 | 242 | 115 | extracted RF path |
-| highest NBOR on the 10 us supply ramp (mV) | at most 400 | 1.7 | 2.1 | 1.9 | extracted RF path |
-| NBOR release after the ramp (us) | at most 20 | 5.7 | 11.2 | 1.4 | extracted RF path |
-| supply current, pin at 1.2 V (uA) | at most 40 | 29.3 | | | extracted RF path |
-| wrong NBOR states in the function sequence | 0 | 0 | 0 | 0 | extracted RF path |
-| wrong NBOR states with a lost, floating or returning VREF | 0 | 0 | 0 | 0 | extracted RF path |
-| reference check level, highest of 3.0 V, the corner's supply and 3.6 V, mean and 3 sigma (V) | at most 0.55 | 0.470 to 0.504 | 0.470 to 0.504 | 0.470 to 0.504 | extracted RF path |
-| highest NBOR once VDD is under 1.5 V, 1 us and 3.3 us supply falls (V) | at most 0.4 | 0 | 0 | 0 | extracted RF path |
-| wrong NBOR states, supply step to 3.0 V and 1 MHz ripple | 0 | 0 | 0 | 0 | extracted RF path |
-| replica loop phase margin, tap side (deg) | at least 45 | 64.9 | 64.6 | 64.8 | extracted RF path |
-| replica loop phase margin, reference side (deg) | at least 45 | 64.6 | 64.2 | 64.4 | extracted RF path |
-| bias settled from the ramp start (us) | at most 15 | 8.6 | 10.7 | 7.9 | schematic |
-| wrong NBOR states under bursts, stretch | 0 | 0 | 0 | 0 | extracted RF path |
+| falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0808 to 1.1149 | 1.0814 to 1.1144 | 1.0807 to 1.1152 | extracted |
+| hysteresis (mV) | 20 to 40 | 31.5 | 31.9 | 30.6 | extracted |
+| trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.26 | +0.34 | +0.15 | extracted |
+| trip shift, worst of 30 MHz to 1 GHz at 0.5 V peak (mV) | -15 to 15 | -0.60 | -0.53 | -0.60 | model |
+| model minus extracted on the 100 MHz shift (mV) | -3 to 3 | -0.08 |  |  | model and extracted |
+| plain-pair shift at 100 MHz, model over extracted | 0.9 to 1.1 | 0.904 |  |  | model and extracted |
+| trip shift, 1 V peak CW at 100 MHz, stretch, model (mV) | -10 to 10 | +0.76 | +0.89 | +0.63 | model |
+| trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.07 | +1.19 | +0.72 | extracted |
+| tap transfer at 100 MHz (% of DC ratio) | at least 95 | 100.2 | 101.3 | 98.6 | extracted |
+| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 188 | 261 | 127 | extracted |
+| highest NBOR on the 10 us supply ramp (mV) | at most 400 | 5.4 | 6.8 | 4.4 | extracted |
+| NBOR release after the ramp (us) | at most 20 | 6.8 | 12.1 | 2.0 | extracted |
+| supply current, pin at 1.2 V (uA) | at most 40 | 28.8 |  |  | extracted |
+| wrong NBOR states in the function sequence | 0 | 0 | 0 | 0 | extracted |
+| wrong NBOR states with a lost, floating or returning VREF | 0 | 0 | 0 | 0 | extracted |
+| reference check level, highest of 3.0 V, the corner's supply and 3.6 V, mean and 3 sigma (V) | at most 0.55 | 0.473 to 0.499 | 0.473 to 0.499 | 0.473 to 0.499 | extracted |
+| highest NBOR once VDD is under 1.5 V, 1 us and 3.3 us supply falls (V) | at most 0.4 | 0 | 0 | 0 | extracted |
+| wrong NBOR states, supply step to 3.0 V and 1 MHz ripple | 0 | 0 | 0 | 0 | extracted |
+| replica loop phase margin, tap side (deg) | at least 45 | 65.0 | 64.6 | 65.1 | extracted |
+| replica loop phase margin, reference side (deg) | at least 45 | 64.0 | 63.6 | 63.8 | extracted |
+| bias settled from the ramp start (us) | at most 15 | 7.0 | 10.8 | 6.7 | extracted |
+| wrong NBOR states under bursts, stretch | 0 | 0 | 0 | 0 | extracted |
 
-With the divider extracted, the trip's mismatch sigma reads 5.6 mV at each corner, against 4.2 mV on the schematic divider of commit 1ae31fe, and the 3 sigma band keeps 11 mV to the lower limit. The nominal trip is 1.0986 to 1.0989 V.
+In the same run the trip's mismatch sigma reads 5.5 to 5.8 mV, against 4.2 mV on the schematic divider of commit 1ae31fe, and the 3 sigma band keeps 10.7 mV to the lower limit. The mean trip is 1.0979 to 1.0980 V.
 
 The extraction puts 30.0 fF on TAP4 inside the divider (22.3 fF of it to VSS, mostly the MIM top-plate model of C_B), and with the 30 fF tap-line estimate the 100 MHz tap transfer reads as in the table. The divider configuration runs the same tap bench on the extracted divider with the tap-line estimate and the filters and preamp as schematics, which carry no wire loads, and reads 100.8 %, 101.9 % and 99.2 % at tt, ss_cold and ff_hot. INP_LP and INN_LP extract at 4.82 fF each (3.96 fF to VSS), and GATEP and GATEN at 6.10 fF each. The filters' own row, the RF left at INP_LP and INN_LP against INP and INN at 30 MHz with the preamp as the load, reads -23.8 dB (INP_LP) and -23.8 dB (INN_LP) at tt, -25.1 and -25.1 dB at ss_cold and -22.4 and -22.4 dB at ff_hot. These two sets of figures are from `signoff run signoff/divider.toml` and `signoff run signoff/filters.toml` in the same clone, both SIGNOFF PASS with DRC, LVS and their layout faults caught, and the capacitances from the extracted netlists of the reuvmon run.
 
@@ -97,11 +97,11 @@ Six planted faults of reuvmon in `tests/faults/` (a seventh, of reuvmon_io, is d
 
 There is no synthesised logic in reuvmon. The only gates are sg13_hv transistors in the output cell, and the kit's standard cells run from the 1.2 V rail that reuvmon judges, so there is no OpenROAD flow, and signoff reports its logic checks as not applicable for that reason. Parts and rows not built yet would stand in `signoff/pending` with their reasons, and CI prints that list. It is empty.
 
-Open points: with every leaf extracted, CI is not green yet and runs over its 60-minute aim. In the last CI run (commit 93729d0, stopped during reuvmon_io) every drawn configuration and the macro ended in SIGNOFF PASS, but ngspice found no operating point for 6 of the 90 trip runs of reuvmon and for several trim_io runs of reuvmon_io, and reuvmon alone took 42 minutes. The trip bench now ramps the supply up instead (`doc/failures.md`, section Whole IP with every leaf extracted). trim_io and the CI time are not mended yet, and the rows in the results table above are from the runs they name, before the last five leaves were drawn.
+CI: the CI run of commit 2f8ec10 (`.ci/run` on a clean clone with HOME unset, on 8 cores) ended with SIGNOFF PASS for all twelve configurations: reuvmon, reuvmon_io, the nine drawn leaves and the macro. It took 56.3 minutes of wall time and 403 CPU minutes (24021 s user, 181 s system). The two models configurations run side by side with the drawn stream (`make signoff`), so on fewer cores the wall time grows roughly as the CPU minutes over the cores: about 100 minutes on 4 cores, which was not run. The benches that start a run from the supply (trip, trim_io) ramp it from 1.5 V, the configurations use the KLU solver except the comparator's, and the function and burst benches bound their steps at 10 ns; `doc/failures.md`, section Whole IP with every leaf extracted, gives the reasons.
 
 ## Layout and macro
 
-Each leaf is drawn by one short Magic Tcl script with the kit's device generators, and `make` builds its GDS. Its own configuration checks DRC and LVS and simulates one row on the extracted leaf alone. The figures and areas below are from the leaves' configurations in the CI run of commit 93729d0, where each ended in SIGNOFF PASS, on the extracted layouts (that run was stopped later, during reuvmon_io, see Open points). The preamp's and the divider's own rows are in the results table above.
+Each leaf is drawn by one short Magic Tcl script with the kit's device generators, and `make` builds its GDS. Its own configuration checks DRC and LVS and simulates one row on the extracted leaf alone. The figures and areas below are from the leaves' configurations in the CI run of commit 2f8ec10, where each ended in SIGNOFF PASS, on the extracted layouts. The preamp's and the divider's own rows are in the results table above.
 
 | cell | area (um2) | matching | own row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -125,7 +125,7 @@ The macro is 404.6 x 344.1 um (139200 um2) and is shown in `doc/reuvmon_layout.p
 | VREF | Metal3 | left |
 | NBOR | Metal4 | bottom |
 
-`layout/lef.py` writes the LEF abstract from the built GDS (size, pins with their layers, every metal below TopMetal2 blocked over the outline and TopMetal2 where it is drawn), and `lef/reuvmon.lef` is its committed output, which `make lef` renews. `signoff/macro.toml` checks the LEF against the layout and against a fresh copy, passes DRC and LVS on the whole macro against `spice/reuvmon.spice` without its tap line capacitor, and runs the step and tap rows on the macro's extraction at every corner: 196, 274 and 134 ns, and 99.9, 101.5 and 98.4 % at tt, ss_cold and ff_hot (CI run of commit 93729d0, SIGNOFF PASS, extracted layout). The macro's tap bench measures a 10 mV sine at 100 MHz after power-up, because ngspice finds no operating point of the whole macro at ss_cold. `python3 -m model.tapline` reads the tap line from the macro's extraction as its tap net less the divider's, filters' and preamp's own, 108.4 fF less 89.7 fF.
+`layout/lef.py` writes the LEF abstract from the built GDS (size, pins with their layers, every metal below TopMetal2 blocked over the outline and TopMetal2 where it is drawn), and `lef/reuvmon.lef` is its committed output, which `make lef` renews. `signoff/macro.toml` checks the LEF against the layout and against a fresh copy, passes DRC and LVS on the whole macro against `spice/reuvmon.spice` without its tap line capacitor, and runs the step and tap rows on the macro's extraction at every corner: 196, 274 and 134 ns, and 99.9, 101.5 and 98.4 % at tt, ss_cold and ff_hot (CI run of commit 2f8ec10, SIGNOFF PASS, extracted layout). The macro's tap bench measures a 10 mV sine at 100 MHz after power-up, because ngspice finds no operating point of the whole macro at ss_cold. `python3 -m model.tapline` reads the tap line from the macro's extraction as its tap net less the divider's, filters' and preamp's own, 108.4 fF less 89.7 fF.
 
 The planted layout fault `comparator_mirror_diode_swapped` ties the comparator mirror's gate to M4's drain instead of M5's in `layout/comparator.tcl`, and LVS in `signoff/comparator.toml` refuses it.
 
@@ -139,14 +139,14 @@ The benches that both variants share are split into a thin deck per variant, whi
 
 | bench | what it does |
 |---|---|
-| trim_io | one ngspice run a sample: the untrimmed trip at 27 C and the corner's process, the code from the step table, up to three confirming transients, then the trimmed trip and hysteresis at the corner's temperature and a dip of the pin from 3.3 V to 2.8 V and back to 2.97 V |
+| trim_io | one ngspice run a sample: the untrimmed trip at 27 C and the corner's process, the code from the step table, up to three confirming transients, then the trimmed trip, the hysteresis and a dip of the pin from 3.3 V to 2.8 V and back to 2.97 V in one transient at the corner's temperature; each transient ramps the supply from 1.5 V |
 | trimstep_io | the falling trip at every code from -16 to +15 in one transient, for the step and range rows at tt and ff_hot |
 | codeload_io | TRIM at 00000 until 2 us after NBOR first rises, then +15 or -16, with the pin at 2.95 V between the two codes' trips |
 | tied_io | VMON and VDD as one node, ramped to 3.3 V, taken down through the trip to 2.8 V and returned |
 | rf_io | the rf bench at 2.90 V, 1.0 V and 2.0 V peak at 100 MHz |
 | model | `python3 -m model --variant io`, the model over 30 MHz to 1 GHz at 1.0 V peak and up to 2.0 V peak at 100 MHz |
 
-The trimmed trip of 30 mismatch samples stays within 2.8955 to 2.9047 V at 3 sigma at every corner, against 2.8584 to 2.9320 V untrimmed (CI run of commit 94d1b56, extracted RF path), and the figures at every corner, the trim table and the trim transfer plot are in the datasheet (`doc/datasheet.md`, section reuvmon_io). The planted fault `trim_sign_like_others` drives the sign bit's switch like the other four, in the sheet and the layout script alike, and the trim step row catches it (smallest step -4.7 % at tt).
+The trimmed trip of 30 mismatch samples stays within 2.8962 to 2.9054 V at 3 sigma at every corner, against 2.8608 to 2.9311 V untrimmed (CI run of commit 2f8ec10, every leaf extracted), and the figures at every corner, the trim table and the trim transfer plot are in the datasheet (`doc/datasheet.md`, section reuvmon_io). The planted fault `trim_sign_like_others` drives the sign bit's switch like the other four, in the sheet and the layout script alike, and the trim step row catches it (smallest step -4.7 % at tt).
 
 ## Set-up
 

@@ -24,7 +24,7 @@ Conducted RF on the rail reaches the input pair almost undivided, because the di
 | NBOR load | 1 pF in every testbench |
 | lowest VDD at which NBOR reports a good rail, 1 ms supply ramp | 2.41 V (tt), 2.64 V (ss_cold), 2.15 V (ff_hot) |
 
-Below these supply levels the power-on hold keeps NBOR low, which is the safe state, so NBOR is valid through the whole ramp. With the pin at 1.0 V NBOR stays below 11 mV through the whole 1 ms ramp at all three corners. These figures are from the slowramp bench (`make datasheet` on commit f80c3f1, extracted RF path).
+Below these supply levels the power-on hold keeps NBOR low, which is the safe state, so NBOR is valid through the whole ramp. With the pin at 1.0 V NBOR stays below 11 mV through the whole 1 ms ramp at all three corners. These figures are from the slowramp bench (`make datasheet` on commit f80c3f1, with the preamp, divider and filters extracted and the other leaves as schematics).
 
 ## Operation
 
@@ -40,38 +40,38 @@ Every internal node of the output cell stays within the rails. The rise-delay no
 
 ## Results
 
-All figures below are from `signoff run signoff/reuvmon.toml -j 4` on a clean clone of commit f80c3f1, outside CI, with the preamp, divider and filters extracted (capacitance only) and every other cell as a schematic with estimated wire loads ("extracted RF path" below). The model rows are from the model bench in the same run, whose parameters come from block simulations at each corner on the same netlists.
+All figures below are from `signoff run signoff/reuvmon.toml` in the CI run of commit 2f8ec10 on a clean clone, which ended in SIGNOFF PASS, with all nine leaves extracted (capacitance only) and the 18.7 fF tap line ("extracted" below). The model rows are from the model bench in the same run, whose parameters come from block simulations at each corner on the same netlists.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0810 to 1.1144 | 1.0816 to 1.1141 | 1.0811 to 1.1146 | extracted RF path |
-| hysteresis (mV) | 20 to 40 | 31.5 | 31.9 | 30.5 | extracted RF path |
-| trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.20 | +0.30 | +0.15 | extracted RF path |
-| tap transfer at 100 MHz (% of DC ratio) | at least 95 | 100.0 | 101.2 | 98.4 | extracted RF path |
-| worst trip shift, 30 MHz to 1 GHz at 0.5 V peak (mV) | -15 to 15 | -0.61 | -0.54 | -0.61 | model |
-| model minus extracted, 100 MHz shift (mV) | -3 to 3 | -0.02 | | | model and extracted RF path |
-| trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +0.76 | +0.88 | +0.63 | model |
-| trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.09 | +1.17 | +0.72 | extracted RF path |
-| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 172 | 242 | 115 | extracted RF path |
-| highest NBOR on a 10 us supply ramp (mV) | at most 400 | 1.7 | 2.1 | 1.9 | extracted RF path |
-| NBOR release after the ramp (us) | at most 20 | 5.7 | 11.2 | 1.4 | extracted RF path |
-| highest NBOR once VDD is under 1.5 V, 1 us and 3.3 us falls (V) | at most 0.4 | 0 | 0 | 0 | extracted RF path |
-| supply current, pin at 1.2 V (uA) | at most 40 | 29.3 | | | extracted RF path |
-| wrong NBOR states, function sequence | 0 | 0 | 0 | 0 | extracted RF path |
-| wrong NBOR states, supply step to 3.0 V and 1 MHz ripple | 0 | 0 | 0 | 0 | extracted RF path |
-| replica loop phase margin, tap side (deg) | at least 45 | 64.9 | 64.6 | 64.8 | extracted RF path |
-| replica loop phase margin, reference side (deg) | at least 45 | 64.6 | 64.2 | 64.4 | extracted RF path |
-| bias settled from the ramp start (us) | at most 15 | 8.6 | 10.7 | 7.9 | schematic |
-| wrong NBOR states with a lost, floating or returning VREF | 0 | 0 | 0 | 0 | extracted RF path |
-| reference check level, highest of three supplies, mean and 3 sigma of 30 samples (V) | at most 0.55 | 0.470 to 0.504 | 0.470 to 0.504 | 0.470 to 0.504 | extracted RF path |
-| wrong NBOR states under 100 MHz bursts, stretch | 0 | 0 | 0 | 0 | extracted RF path |
-| plain-pair shift at 100 MHz, model over extracted | 0.9 to 1.1 | 0.905 | | | model and extracted RF path |
+| falling trip, mean and 3 sigma of 30 samples (V) | 1.07 to 1.13 | 1.0808 to 1.1149 | 1.0814 to 1.1144 | 1.0807 to 1.1152 | extracted |
+| hysteresis (mV) | 20 to 40 | 31.5 | 31.9 | 30.6 | extracted |
+| trip shift, 0.5 V peak CW at 100 MHz (mV) | -10 to 10 | +0.26 | +0.34 | +0.15 | extracted |
+| tap transfer at 100 MHz (% of DC ratio) | at least 95 | 100.2 | 101.3 | 98.6 | extracted |
+| worst trip shift, 30 MHz to 1 GHz at 0.5 V peak (mV) | -15 to 15 | -0.60 | -0.53 | -0.60 | model |
+| model minus extracted, 100 MHz shift (mV) | -3 to 3 | -0.08 |  |  | model and extracted |
+| trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +0.76 | +0.89 | +0.63 | model |
+| trip shift, 1 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.07 | +1.19 | +0.72 | extracted |
+| NBOR delay after a 1.2 V to 1.0 V step (ns) | at most 500 | 188 | 261 | 127 | extracted |
+| highest NBOR on a 10 us supply ramp (mV) | at most 400 | 5.4 | 6.8 | 4.4 | extracted |
+| NBOR release after the ramp (us) | at most 20 | 6.8 | 12.1 | 2.0 | extracted |
+| highest NBOR once VDD is under 1.5 V, 1 us and 3.3 us falls (V) | at most 0.4 | 0 | 0 | 0 | extracted |
+| supply current, pin at 1.2 V (uA) | at most 40 | 28.8 |  |  | extracted |
+| wrong NBOR states, function sequence | 0 | 0 | 0 | 0 | extracted |
+| wrong NBOR states, supply step to 3.0 V and 1 MHz ripple | 0 | 0 | 0 | 0 | extracted |
+| replica loop phase margin, tap side (deg) | at least 45 | 65.0 | 64.6 | 65.1 | extracted |
+| replica loop phase margin, reference side (deg) | at least 45 | 64.0 | 63.6 | 63.8 | extracted |
+| bias settled from the ramp start (us) | at most 15 | 7.0 | 10.8 | 6.7 | extracted |
+| wrong NBOR states with a lost, floating or returning VREF | 0 | 0 | 0 | 0 | extracted |
+| reference check level, highest of three supplies, mean and 3 sigma of 30 samples (V) | at most 0.55 | 0.473 to 0.499 | 0.473 to 0.499 | 0.473 to 0.499 | extracted |
+| wrong NBOR states under 100 MHz bursts, stretch | 0 | 0 | 0 | 0 | extracted |
+| plain-pair shift at 100 MHz, model over extracted | 0.9 to 1.1 | 0.904 |  |  | model and extracted |
 
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs). The supply current is bounded at tt only. At the crossing with fast devices, 125 C, 3.0 V and strong passives it reaches 43.0 uA (`doc/crossings.md`).
 
 ![falling trip and hysteresis against temperature](trip_temperature.png)
 
-The trip against temperature is nominal (no mismatch), from the trip bench at each corner's supply and process at -40, 27 and 125 C (`make datasheet` on commit f80c3f1, extracted RF path). The falling trip stays within 1.0986 to 1.0989 V and the hysteresis within 30.5 to 31.9 mV.
+The trip against temperature is nominal (no mismatch), from the trip bench at each corner's supply and process at -40, 27 and 125 C (`make datasheet` on commit f80c3f1, with the preamp, divider and filters extracted and the other leaves as schematics). The falling trip stays within 1.0986 to 1.0989 V and the hysteresis within 30.5 to 31.9 mV.
 
 ![NBOR after a pin step](step.png)
 
@@ -85,15 +85,15 @@ The step and power-up waveforms are the step and powerup benches at tt, run agai
 
 ![trip shift against CW level](rf_level.png)
 
-The lines are the model from `make datasheet` on commit f80c3f1 (extracted RF path), and the points are the rf bench from `doc/rf_sweep.md`, which was run on commit 48fd345 with the preamp extracted and the divider and filters as schematics with estimated wire loads. The sweep was not run again on the drawn divider and filters. Across the band at 0.5 V peak the model and those points differ by less than 0.09 mV. In the results run, where both sit on the same extracted netlists, the model reads +0.18 mV at 100 MHz and 0.5 V peak against +0.20 mV on the transistors at tt, and +0.76 mV against +1.09 mV at 1 V peak. That largest gap, at 1 V peak, comes from the model's linear swings, which leave out the harmonics at the source nodes.
+The lines are the model from `make datasheet` on commit f80c3f1 (preamp, divider and filters extracted, the other leaves as schematics), and the points are the rf bench from `doc/rf_sweep.md`, which was run on commit 48fd345 with the preamp extracted and the divider and filters as schematics with estimated wire loads. The sweep was not run again on the drawn divider and filters. Across the band at 0.5 V peak the model and those points differ by less than 0.09 mV. In the results run, where both sit on the same extracted netlists, the model reads +0.18 mV at 100 MHz and 0.5 V peak against +0.20 mV on the transistors at tt, and +0.76 mV against +1.09 mV at 1 V peak. That largest gap, at 1 V peak, comes from the model's linear swings, which leave out the harmonics at the source nodes.
 
 For comparison with a plain pair, the rf bench was run at 100 MHz and 0.5 V peak with the replica loops opened and both degeneration gates on the fixed bias VBS:
 
 | corner | loops closed (mV) | plain pair (mV) | plain pair, model (mV) | source |
 |---|---|---|---|---|
-| tt | +0.20 | -24.05 | -21.77 | extracted RF path, model |
-| ss_cold | +0.30 | -34.21 | -29.11 | extracted RF path (plain pair: extracted preamp only), model |
-| ff_hot | +0.15 | -15.42 | -14.78 | extracted RF path, model |
+| tt | +0.26 | -24.39 | -22.04 | extracted, model |
+| ss_cold | +0.34 | -34.21 | -29.46 | extracted (plain pair: extracted preamp only), model |
+| ff_hot | +0.15 | -15.63 | -14.96 | extracted, model |
 
 The closed-loop figures are from the results run above. The plain-pair transistor figures at tt and ff_hot are from the model bench of that run, and at ss_cold from `signoff sim signoff/reuvmon.toml rf_plain --corner ss_cold` on commit ef90963, with the preamp extracted and the divider and filters as schematics. The plain-pair model reads about 5 mV low at ss_cold. Its linear swings leave out the harmonics at the source nodes, and those grow where the plain pair rectifies most. The closed-loop design does not rely on this figure, because the loops remove what the replica sees.
 
@@ -111,7 +111,7 @@ Every bench was run once more at four crossings of the corners (`make crossings`
 
 ## Layout
 
-reuvmon is delivered as one hard macro of 404.6 x 344.1 um (139200 um2), with the LEF abstract `lef/reuvmon.lef`. It passes DRC and LVS as a whole, and the step and tap rows hold on its own extraction at every corner (CI run of commit 93729d0, extracted layout).
+reuvmon is delivered as one hard macro of 404.6 x 344.1 um (139200 um2), with the LEF abstract `lef/reuvmon.lef`. It passes DRC and LVS as a whole, and the step and tap rows hold on its own extraction at every corner (CI run of commit 2f8ec10, extracted layout).
 
 ![reuvmon macro layout](reuvmon_layout.png)
 
@@ -177,29 +177,29 @@ Production trims at one temperature. For each part, the untrimmed trip is measur
 
 ### Results
 
-The figures are from the CI run of `signoff run signoff/reuvmon_io.toml` on a clean clone of commit 94d1b56, which ended in SIGNOFF PASS, with the preamp, the filters and divider_io extracted and every other cell as a schematic ("extracted RF path").
+The figures are from `signoff run signoff/reuvmon_io.toml` in the CI run of commit 2f8ec10 on a clean clone, which ended in SIGNOFF PASS, with all eight leaves of reuvmon_io extracted (capacitance only) and the 18.7 fF tap line ("extracted").
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| trimmed falling trip, mean and 3 sigma of 30 samples (V) | 2.8855 to 2.9145 | 2.8958 to 2.9038 | 2.8955 to 2.9040 | 2.8957 to 2.9047 | extracted RF path |
-| untrimmed falling trip at 27 C, mean and 3 sigma of 30 samples (V) | 2.842 to 2.958 | 2.8588 to 2.9311 | 2.8592 to 2.9307 | 2.8584 to 2.9320 | extracted RF path |
-| trim step, smallest and largest (% of the trip) | 0.134 to 0.2 | 0.149 to 0.164 | | 0.144 to 0.180 | extracted RF path |
-| trim range, code -16 and +15 against code 0 (%) | beyond -2 and +2 | -2.48, +2.32 | | -2.47, +2.29 | extracted RF path |
-| hysteresis, nominal sample, trimmed (mV) | 20 to 40 | 28.9 | 29.9 | 27.7 | extracted RF path |
-| dip to 2.8 V and return to 2.97 V, wrong NBOR states in 30 trimmed samples | 0 | 0 | 0 | 0 | extracted RF path |
-| NBOR release after the return to 2.97 V (us) | at most 20 | 0.75 to 0.79 | 0.84 to 0.90 | 0.73 to 0.77 | extracted RF path |
-| code loaded 2 us after NBOR first rises, +15 and -16, wrong NBOR states | 0 | 0 | 0 | 0 | extracted RF path |
-| trip shift, 1.0 V peak CW at 100 MHz (mV) | -10 to 10 | +0.39 | +0.64 | +0.27 | extracted RF path |
-| trip shift, 2.0 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.85 | +2.80 | +1.17 | extracted RF path |
-| trip shift, worst of 30 MHz to 1 GHz at 1.0 V peak (mV) | -15 to 15 | -1.05 | -0.93 | -1.05 | model |
-| trip shift, 2.0 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.31 | +1.47 | +1.09 | model |
-| tap transfer at 100 MHz, codes -16, 0, +15 (% of DC ratio) | at least 95 | 103.1, 106.4, 111.2 | 104.2, 107.5, 112.3 | 101.6, 104.9, 109.6 | extracted RF path |
-| NBOR delay after a 3.3 V to 2.7 V step (ns) | at most 500 | 300 | 472 | 183 | extracted RF path |
-| highest NBOR on the 10 us supply ramp, pin at 3.3 V (mV) | at most 400 | 1.7 | 2.1 | 1.9 | extracted RF path |
-| NBOR release after the ramp (us) | at most 20 | 5.7 | 11.2 | 1.4 | extracted RF path |
-| supply current, pin at 3.3 V (uA) | at most 40 | 29.3 | | | extracted RF path |
+| trimmed falling trip, mean and 3 sigma of 30 samples (V) | 2.8855 to 2.9145 | 2.8967 to 2.9041 | 2.8962 to 2.9050 | 2.8964 to 2.9054 | extracted |
+| untrimmed falling trip at 27 C, mean and 3 sigma of 30 samples (V) | 2.842 to 2.958 | 2.8608 to 2.9304 | 2.8608 to 2.9299 | 2.8608 to 2.9311 | extracted |
+| trim step, smallest and largest (% of the trip) | 0.134 to 0.2 | 0.149 to 0.164 |  | 0.144 to 0.180 | extracted |
+| trim range, code -16 and +15 against code 0 (%) | beyond -2 and +2 | -2.48, +2.32 |  | -2.47, +2.29 | extracted |
+| hysteresis, nominal sample, trimmed (mV) | 20 to 40 | 29.0 | 29.7 | 28.0 | extracted |
+| dip to 2.8 V and return to 2.97 V, wrong NBOR states in 30 trimmed samples | 0 | 0 | 0 | 0 | extracted |
+| NBOR release after the return to 2.97 V (us) | at most 20 | 0.85 to 0.91 | 0.95 to 1.03 | 0.85 to 0.90 | extracted |
+| code loaded 2 us after NBOR first rises, +15 and -16, wrong NBOR states | 0 | 0 | 0 | 0 | extracted |
+| trip shift, 1.0 V peak CW at 100 MHz (mV) | -10 to 10 | +0.39 | +0.65 | +0.26 | extracted |
+| trip shift, 2.0 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +2.01 | +2.82 | +1.17 | extracted |
+| trip shift, worst of 30 MHz to 1 GHz at 1.0 V peak (mV) | -15 to 15 | -1.02 | -0.90 | -1.03 | model |
+| trip shift, 2.0 V peak CW at 100 MHz, stretch (mV) | -10 to 10 | +1.32 | +1.48 | +1.09 | model |
+| tap transfer at 100 MHz, codes -16, 0, +15 (% of DC ratio) | at least 95 | 103.2, 106.5, 111.3 | 104.3, 107.6, 112.5 | 101.7, 105.0, 109.8 | extracted |
+| NBOR delay after a 3.3 V to 2.7 V step (ns) | at most 500 | 320 | 495 | 198 | extracted |
+| highest NBOR on the 10 us supply ramp, pin at 3.3 V (mV) | at most 400 | 5.2 | 6.6 | 4.3 | extracted |
+| NBOR release after the ramp (us) | at most 20 | 6.8 | 12.1 | 2.0 | extracted |
+| supply current, pin at 3.3 V (uA) | at most 40 | 28.8 |  |  | extracted |
 
-Trim is what holds the trip. The untrimmed trip spreads with a sigma of 12.0 mV at tt (0.41 %), and 30 trimmed samples keep a sigma of 1.34 mV, most of it the half-step quantisation. Codes from -6 to +8 were chosen at tt and ff_hot and from -5 to +7 at ss_cold, and the trimmed sigma is 1.41 mV at ss_cold and 1.49 mV at ff_hot, where the code found at 27 C holds at -40 and 125 C. The model places the nominal trip at code 0 at 2.905 V with 23.0 mV of hysteresis from its DC sweeps. The trip benches read 27.7 to 29.9 mV, and reuvmon shows the same gap (`doc/model.md`).
+Trim is what holds the trip. The untrimmed trip spreads with a sigma of 11.6 mV at tt (0.40 %), and 30 trimmed samples keep a sigma of 1.23 mV, most of it the half-step quantisation. Codes from -5 to +7 were chosen at every corner, and the trimmed sigma is 1.48 mV at ss_cold and 1.51 mV at ff_hot, where the code found at 27 C holds at -40 and 125 C. The model places the nominal trip at code 0 at 2.905 V with 23.0 mV of hysteresis from its DC sweeps. The trip benches read 28.0 to 29.7 mV, and reuvmon shows the same gap (`doc/model.md`).
 
 The tap is overcompensated to about 107 % at code 0, because the switch gates load the tap between the divider's resistive corner and the pole of their drivers, so the transfer sags to 88 to 98 % between about 0.1 and 3 MHz. The extra overshoot keeps the step response at ss_cold under 500 ns, where the preamplifier has to recover from 82 mV above the reference.
 

@@ -125,4 +125,4 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 
 - **The held-supply operating point failed on some mismatch samples.** With all nine leaves extracted, ngspice found no operating point (gmin stepping, source stepping and the transient operating point all failed, every node at NaN) on 6 of the 90 trip runs (tt sample 26, ss_cold samples 13, 14, 19, 20 and 26) and on at least 4 trim_io runs of reuvmon_io (tt samples 3, 5, 18 and 24) in the CI run of commit 93729d0, which was stopped during reuvmon_io. The failure is numerical, not a circuit state: the same tt sample 26 finds its operating point with rshunt at 1e10, 1e11, 1e13 or 1e14 instead of 1e12, or with any one of the five new leaves as its schematic. The KLU solver found it on 6 of 10 such decks (trip at ss_cold samples 13 and 19, trim_io at tt samples 3, 5, 18 and 24), and not on trip ss_cold samples 14, 20 and 26 and trim_io tt sample 28 (each deck from that CI run, in ngspice alone).
 - **A supply ramp from 0 V stopped on some ss_cold samples.** The first fix ramped the supply from 0 V as the power-up bench does. `signoff sim signoff/reuvmon.toml trip --corner ss_cold` then stopped with a time step too small on the ramp at samples 3 and 15, and trim_io of reuvmon_io at samples 1, 4, 5, 18 and 28, between 7.9 and 8.4 us (VDD near 2.4 V). The bias cell's start-up chain, twelve 0.3 x 50 um PMOS pieces in series with their gates on VSS, leaves nodes of a fraction of a fF between the pieces. While VDD is under the pieces' threshold, the channels draw their charge from these nodes as the well rises, and the model swings them between -1.7 and +2 V. chgtol=1e-16 let all seven decks run through but doubled the run time (trip 19 to 36 s, trim_io 72 to 128 s at ss_cold), and cshunt=1e-16 let them through but stopped trim_io at ss_cold sample 23 instead. Fix: trip and trim_io ramp the supply from 1.5 V, where each run starts, to the corner's level. 1.5 V is above the chain's threshold and below every power-on level, so NBOR is still held and released by the power-on path. The pin's schedule starts at 40 us (trip) and 30 us (trim_io), once NBOR is up, and trim_io's trimmed trip, hysteresis and dip share one transient. The eleven decks that had failed from a held supply or a ramp from 0 V at ss_cold (trip samples 3, 14, 15, 20 and 26, trim_io samples 1, 4, 5, 18, 23 and 28) all run through in ngspice alone with KLU, with trips within 5 uV of those under chgtol=1e-16 where both ran. trim_io then failed its first operating point on 5 of 30 tt samples (18, 21, 26, 29 and 30, singular matrix at an inner node of an rhigh segment of the I/O divider) with the pin at 3 V; its pin now rises from 0 V with the supply, and those five decks run through.
-- **The models configurations run about twice as long.** In the same CI run the function and burst runs took 1049 and 948 s against 524 and 526 s, the trip runs 2973 against 1310 CPU seconds, and reuvmon took 42 minutes (spec 1844 s, faults 683 s) against 24 minutes, with the drawn configurations running beside it on two cores. The whole CI is then well over the 60-minute aim, and no cut was found yet that keeps every row. The first 12 us of the function deck of that run (tt) take 72.4 s in ngspice alone, 65.4 to 68.9 s with any one of the five new leaves as its schematic, and 45.4 s with all five as schematics, so the extra time comes from all five extractions together (2461 wiring capacitors in all, 477 of them in refcheck and 161 in the output cell) and not from one cell.
+- **The models configurations run about twice as long.** In the same CI run the function and burst runs took 1049 and 948 s against 524 and 526 s, the trip runs 2973 against 1310 CPU seconds, and reuvmon took 42 minutes (spec 1844 s, faults 683 s) against 24 minutes, with the drawn configurations running beside it on two cores. The whole CI was then well over the 60-minute aim; the next CI run (commit 3d5ee7e) failed after 78 minutes. The first 12 us of the function deck of that run (tt) take 72.4 s in ngspice alone, 65.4 to 68.9 s with any one of the five new leaves as its schematic, and 45.4 s with all five as schematics, so the extra time comes from all five extractions together (2461 wiring capacitors in all, 477 of them in refcheck and 161 in the output cell) and not from one cell. Fix, with every row and sample kept: KLU in every configuration but the comparator's (function at tt 1038 to 538 s, the same checkpoints; the comparator's offset deck takes 72 s under KLU against 5 s on Sparse 1.3, so it stays there), steps of at most 10 ns instead of 1 ns in the function and burst benches (538 to 392 s, the same checkpoints and CW peak to five digits; burst at tt 948 to 490 s), the trip bench's slow ramp cut to the span the rows need (460 to 327 us), trim_io's last two transients merged, and the two models configurations run side by side with the drawn stream. The CI run of commit 2f8ec10 then took 56.3 minutes and 403 CPU minutes on 8 cores, with SIGNOFF PASS for every configuration.
