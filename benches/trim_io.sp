@@ -7,11 +7,8 @@
 * pin from 0 V to its first level with it, so the I/O divider has no voltage at the operating point, which
 * failed on 5 of 30 tt samples with the pin at 3 V. The pin's schedule starts at 30 us, once NBOR is up (at
 * most 22 us at the corners).
-vdd vddsrc 0 pwl(0 1.5 10u {vdd})
-rdd vddsrc vdd 1
-cdd vdd 0 100p
-vref refsrc 0 {vref}
-rref refsrc vref 1k
+.include rails.inc
+.param vdd_start=1.5
 vmon monsrc 0 pwl(0 0 1u 0)
 rmon monsrc vmon 10
 

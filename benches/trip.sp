@@ -6,11 +6,8 @@
 * the bias cell's start-up chain, so that its nodes between the pieces are defined. A held supply's
 * operating point failed on 6 of 90 samples with every leaf extracted, and a ramp from 0 V stopped on
 * 2 of 30 ss_cold samples (failure notes).
-vdd vddsrc 0 pwl(0 1.5 10u {vdd})
-rdd vddsrc vdd 1
-cdd vdd 0 100p
-vref refsrc 0 {vref}
-rref refsrc vref 1k
+.include rails.inc
+.param vdd_start=1.5
 * Once NBOR is up, a quick step to 1.16 V, then 1 mV/us down to 1.04 V and back up to 1.2 V. The slow
 * parts cover falling trips from 1.16 V down to 1.05 V and rising trips up to 1.19 V, beyond the rows' limits.
 vmon monsrc 0 pwl(0 1.2 40u 1.2 42u 1.16 162u 1.04 167u 1.04 327u 1.2)

@@ -237,7 +237,6 @@ def noise_deck(header, netlist, pin, variant):
     """Noise at the comparator output with the pin held where the comparator output sits at half the supply."""
     return "\n".join([
         "* model trip noise",
-        ".option sparse",
         decks.circuit(header, netlist, pin=f"{pin:.6f}", tee=False, variant=variant),
         ".control",
         "set wr_singlescale",
