@@ -397,3 +397,9 @@ drawn leaves and the macro.
        minutes on 8 cores; on fewer cores it grows about as the CPU minutes
        over the cores.
      - CI time of each configuration, recorded with each change
+   * - 29
+     - VREF ramped over 100 us, rail at 1.0 V: NBOR high for part of the
+       ramp at every corner (extracted macro).
+     - serious
+     - Condition of use: VREF settled before power-on hold releases NBOR.
+     - no bench; stated in the datasheet

@@ -78,7 +78,7 @@ Burst response: with the pin at 1.080 V and at 1.140 V, three 100 MHz bursts of 
 
 Power-down: the output cell holds the supply of the moment on a 0.6 pF capacitor (HELD) and clears the rise delay once VDD is about a volt under it, so NBOR falls while the output stage still has supply. On falls from the corner's supply to 0 V in 1 us and 3.3 us, NBOR goes under 0.4 V at VDD 2.27 to 2.28 V at tt, 1.87 to 1.89 V at ss_cold and 2.67 to 2.68 V at ff_hot (powerdown bench in the run above). A 100 ns step from the corner's supply to 3.0 V and 0.1 V peak of 1 MHz ripple do not fire the path (supplydip bench). Before this path, NBOR went under 0.4 V only with VDD at 0.03 to 0.32 V on such falls.
 
-Reference check: NBOR is held low while VREF is below 0.135 of VDD (0.40 V at 3.0 V, 0.49 V at 3.6 V), so a lost reference fails safe. VREF must come from a source of at most 1 kOhm output resistance, because the IP sinks a fraction of a microampere from it so that a floating VREF falls below the check. The check passes only after VREF has stayed above it for about a microsecond, so that the preamplifier and comparator have turned a returning VREF into a bad rail first. The refcheck bench counts wrong NBOR states with the pin at 1.2 V and at 1.0 V through a supply ramp with VREF floating, VREF at 0 V, VREF released from 0.600 V (source opened, 1 GOhm to VSS) and VREF returning to 0.600 V. The reflevel bench reads the check's level by DC sweeps of VREF at 3.0 V, the corner's supply and 3.6 V, so the crossings of supply and temperature lie inside each corner's run. Its row holds the highest level at 3 sigma to 0.55 V, which leaves at least 50 mV to a 0.600 V reference. The figures below are from `signoff sim signoff/reuvmon.toml refpass` at the three corners on commit ea4307e, whose reference check is that of this design (extracted preamp, every other cell as a schematic). That bench steps VREF down with the pin at 1.2 V, returns it to 0.600 V and then releases it, and CI does not run it.
+Reference check: NBOR is held low while VREF is below 0.135 of VDD (0.40 V at 3.0 V, 0.49 V at 3.6 V), so a lost reference fails safe. VREF must come from a source of at most 1 kOhm output resistance, because the IP sinks a fraction of a microampere from it so that a floating VREF falls below the check. The check passes only after VREF has stayed above it for about a microsecond, so that the preamplifier and comparator have turned a returning VREF into a bad rail first. The refcheck bench counts wrong NBOR states with the pin at 1.2 V and at 1.0 V through a supply ramp with VREF floating, VREF at 0 V, VREF released from 0.600 V (source opened, 1 GOhm to VSS) and VREF returning to 0.600 V. The reflevel bench reads the check's level by DC sweeps of VREF at 3.0 V, the corner's supply and 3.6 V, so the crossings of supply and temperature lie inside each corner's run. Its row holds the highest level at 3 sigma to 0.55 V, which leaves at least 50 mV to a 0.600 V reference. The figures below are from `signoff sim signoff/reuvmon.toml refpass` at the three corners on commit ea4307e, whose reference check is that of this design (extracted preamp, every other cell as a schematic). That bench steps VREF down with the pin at 1.2 V, returns it to 0.600 V and then releases it, and CI does not run it. The trip follows VREF, and the check catches only a VREF below 0.135 of VDD. VREF must therefore reach 0.600 V before the power-on hold releases NBOR, or rise from the check's level to 0.600 V within the check's pass delay (0.91 us at its shortest, in the table below). A VREF that rises more slowly lowers the trip with it, and NBOR can then report a good rail while the rail is in brown-out.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -91,7 +91,7 @@ Extracted wiring capacitance of the preamp's source nodes (`signoff extract sign
 
 For comparison with a plain pair, the rf bench with both degeneration gates tied to VBS and the replica loops opened reads -24.05 mV at tt and -15.42 mV at ff_hot (model bench of the run above), and -34.21 mV at ss_cold (`signoff sim signoff/reuvmon.toml rf_plain --corner ss_cold` on commit ef90963, extracted preamp, schematic divider and filters), against +0.20, +0.30 and +0.15 mV with the loops closed. Mismatch runs are in `doc/mismatch.md`, the crossings of the corners in `doc/crossings.md`, the design review in `doc/design_review.rst` and the failures met on the way in `doc/failures.md`.
 
-The Python model in `model/` runs as the command bench `model` and takes every parameter from block simulations at the corner (`doc/model.md`). Its rows above are from the run above, on the same extracted netlists. The same bench runs the rf and plain-pair benches at tt and ff_hot for the comparison. It also prints the nominal trip point and hysteresis and the trip noise, which is an estimate from .noise (191, 138 and 312 uV rms at the pin at tt, ss_cold and ff_hot). `make rf-sweep` runs the rf bench across the band and the CW level at tt and ff_hot, outside CI, and writes `doc/rf_sweep.md`.
+The Python model in `model/` runs as the command bench `model` and takes every parameter from block simulations at the corner (`doc/model.md`). Its rows above are from the run above, on the same extracted netlists. The same bench runs the rf and plain-pair benches at tt and ff_hot for the comparison. It also prints the nominal trip point and hysteresis and the trip noise, which is an estimate from .noise. No noise figure is given here, for the reason in the datasheet's section Threshold and noise. `make rf-sweep` runs the rf bench across the band and the CW level at tt and ff_hot, outside CI, and writes `doc/rf_sweep.md`.
 
 Six planted faults of reuvmon in `tests/faults/` (a seventh, of reuvmon_io, is described below) are patches that signoff applies to a copy of the project. In `signoff/reuvmon.toml`, `replica_tap_input` feeds the tap-side replica the tap itself, and `kick_to_ground` wires the kick network to VSS in the divider's sheet and layout script alike. Each must fail the function row at tt. The NBOR rise delay would hide a missing kick at NBOR, so the function bench also counts the comparator's own 'good' on the quick return to 1.118 V after NBOR falls. `rf_lowpass_short` draws both input low-pass resistors at 6.5 um instead of 390 um, in the filters sheet and layout script alike, and the model's band row must fail. In the run above it fails at ss_cold only (-17.90 mV against 15 mV, with -14.12 mV at tt and -10.21 mV at ff_hot), as recorded in `doc/model.md`. Three layout faults must fail LVS in their leaf's configuration: `replica_drain_on_main` straps the tap-side replica input's drain to OUTP in the preamp, `divider_cb_on_tap3` puts C_B's top plate on TAP3 instead of TAP4, and `gate_filter_ends_swapped` swaps the ends of the reference-side gate filter in the filters' net table, so C_G hangs on CTRLN.
 

@@ -60,8 +60,9 @@ The figures below are from the model bench in `signoff run signoff/reuvmon.toml 
 | GATE margin (mV) | 153 | 104 | 224 | model |
 | falling trip (V) | 1.1002 | 1.1002 | 1.1007 | model, nominal |
 | hysteresis (mV) | 29.0 | 29.0 | 28.1 | model, nominal |
-| trip noise at the pin, rms (uV), estimate from .noise | 191 | 138 | 312 | model |
 | model time (s) | 27 | 40 | 27 | |
+
+The table gives no trip noise. This run was made before the comparator and the bias cell were drawn, so its noise figure no longer describes the design, and the model bench's printout in the CI run that the README cites was not kept.
 
 The rf sweep of `doc/rf_sweep.md` was run on commit 48fd345, with the preamp extracted and the divider and filters as schematics with estimated wire loads, and was not run again on the drawn cells. Against it the model of the results run differs by less than 0.09 mV across the band at 0.5 V peak.
 
@@ -116,6 +117,7 @@ The figures below are from `signoff sim signoff/reuvmon_io.toml model --corner X
 | GATE margin (mV) | 162 | 115 | 224 | model |
 | falling trip at code 0 (V) | 2.9053 | 2.9047 | 2.9067 | model, nominal |
 | hysteresis (mV) | 23.0 | 23.0 | 22.5 | model, nominal |
-| trip noise at the pin, rms (uV), estimate from .noise | 503 | 363 | 822 | model |
 
-The divider ratio reads 0.20656 at tt in the normal state, so 1.0 V peak at the pin puts about 0.21 V peak on the tap, against 0.27 V peak on reuvmon at 0.5 V peak. Referred to the tap, the 100 MHz shift at tt is 0.063 mV against 0.099 mV on reuvmon, close to the ratio of the squared swings (0.60). At the pin it is larger because the lower ratio multiplies it by 1/0.2066 instead of 1/0.545, and the trip noise is larger by the same factor (104 uV at the tap on both). The band and level curves have the shape of those of reuvmon. The model's hysteresis is that of its DC sweeps, 23 mV, while the transient trip benches read 27.5 to 30.0 mV at the three corners (trim_io bench, nominal sample, schematic divider_io). reuvmon shows the same gap (29.0 mV in the model, 31.5 mV on the trip bench), about 1.3 mV at the tap in both, so R_H of divider_io was sized on the transient trip and the variant's hysteresis row judges that bench.
+The trip noise is left out of this table for the same reason as that of reuvmon: the comparator and the bias cell were schematics in this run.
+
+The divider ratio reads 0.20656 at tt in the normal state, so 1.0 V peak at the pin puts about 0.21 V peak on the tap, against 0.27 V peak on reuvmon at 0.5 V peak. Referred to the tap, the 100 MHz shift at tt is 0.063 mV against 0.099 mV on reuvmon, close to the ratio of the squared swings (0.60). At the pin it is larger because the lower ratio multiplies it by 1/0.2066 instead of 1/0.545. The band and level curves have the shape of those of reuvmon. The model's hysteresis is that of its DC sweeps, 23 mV, while the transient trip benches read 27.5 to 30.0 mV at the three corners (trim_io bench, nominal sample, schematic divider_io). reuvmon shows the same gap (29.0 mV in the model, 31.5 mV on the trip bench), about 1.3 mV at the tap in both, so R_H of divider_io was sized on the transient trip and the variant's hysteresis row judges that bench.
