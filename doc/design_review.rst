@@ -398,8 +398,8 @@ drawn leaves and the macro.
        over the cores.
      - CI time of each configuration, recorded with each change
    * - 29
-     - VREF ramped over 100 us, rail at 1.0 V: NBOR high for part of the
-       ramp at every corner (extracted macro).
+     - VREF ramped over 100 us, rail at 1.0 V: NBOR high during part of
+       it, every corner (extracted macro, outside the benches, not rerun).
      - serious
      - Condition of use: VREF settled before power-on hold releases NBOR.
-     - no bench; stated in the datasheet
+     - datasheet only

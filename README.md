@@ -78,7 +78,7 @@ Burst response: with the pin at 1.080 V and at 1.140 V, three 100 MHz bursts of 
 
 Power-down: the output cell holds the supply of the moment on a 0.6 pF capacitor (HELD) and clears the rise delay once VDD is about a volt under it, so NBOR falls while the output stage still has supply. On falls from the corner's supply to 0 V in 1 us and 3.3 us, NBOR goes under 0.4 V at VDD 2.27 to 2.28 V at tt, 1.87 to 1.89 V at ss_cold and 2.67 to 2.68 V at ff_hot (powerdown bench in the run above). A 100 ns step from the corner's supply to 3.0 V and 0.1 V peak of 1 MHz ripple do not fire the path (supplydip bench). Before this path, NBOR went under 0.4 V only with VDD at 0.03 to 0.32 V on such falls.
 
-Reference check: NBOR is held low while VREF is below 0.135 of VDD (0.40 V at 3.0 V, 0.49 V at 3.6 V), so a lost reference fails safe. VREF must come from a source of at most 1 kOhm output resistance, because the IP sinks a fraction of a microampere from it so that a floating VREF falls below the check. The check passes only after VREF has stayed above it for about a microsecond, so that the preamplifier and comparator have turned a returning VREF into a bad rail first. The refcheck bench counts wrong NBOR states with the pin at 1.2 V and at 1.0 V through a supply ramp with VREF floating, VREF at 0 V, VREF released from 0.600 V (source opened, 1 GOhm to VSS) and VREF returning to 0.600 V. The reflevel bench reads the check's level by DC sweeps of VREF at 3.0 V, the corner's supply and 3.6 V, so the crossings of supply and temperature lie inside each corner's run. Its row holds the highest level at 3 sigma to 0.55 V, which leaves at least 50 mV to a 0.600 V reference. The figures below are from `signoff sim signoff/reuvmon.toml refpass` at the three corners on commit ea4307e, whose reference check is that of this design (extracted preamp, every other cell as a schematic). That bench steps VREF down with the pin at 1.2 V, returns it to 0.600 V and then releases it, and CI does not run it. The trip follows VREF, and the check catches only a VREF below 0.135 of VDD. VREF must therefore reach 0.600 V before the power-on hold releases NBOR, or rise from the check's level to 0.600 V within the check's pass delay (0.91 us at its shortest, in the table below). A VREF that rises more slowly lowers the trip with it, and NBOR can then report a good rail while the rail is in brown-out.
+Reference check: NBOR is held low while VREF is below 0.135 of VDD (0.40 V at 3.0 V, 0.49 V at 3.6 V), so a lost reference fails safe. VREF must come from a source of at most 1 kOhm output resistance, because the IP sinks a fraction of a microampere from it so that a floating VREF falls below the check. The check passes only after VREF has stayed above it for about a microsecond, so that the preamplifier and comparator have turned a returning VREF into a bad rail first. The refcheck bench counts wrong NBOR states with the pin at 1.2 V and at 1.0 V through a supply ramp with VREF floating, VREF at 0 V, VREF released from 0.600 V (source opened, 1 GOhm to VSS) and VREF returning to 0.600 V. The reflevel bench reads the check's level by DC sweeps of VREF at 3.0 V, the corner's supply and 3.6 V, so the crossings of supply and temperature lie inside each corner's run. Its row holds the highest level at 3 sigma to 0.55 V, which leaves at least 50 mV to a 0.600 V reference. The figures below are from `signoff sim signoff/reuvmon.toml refpass` at the three corners on commit ea4307e, whose reference check is that of this design (extracted preamp, every other cell as a schematic). That bench steps VREF down with the pin at 1.2 V, returns it to 0.600 V and then releases it, and CI does not run it. The trip follows VREF, and the check catches only a VREF below its level, so VREF must therefore reach 0.600 V before the power-on hold releases NBOR, or rise from the check's level to 0.600 V within the check's pass delay (0.91 us at its shortest, in the table below). A VREF that rises more slowly lowers the trip with it, and NBOR can then report a good rail while the rail is in brown-out.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

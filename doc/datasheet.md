@@ -30,7 +30,7 @@ Below these supply levels the power-on hold keeps NBOR low, which is the safe st
 
 The comparator's decision passes a Schmitt trigger and a rise delay to NBOR of 0.70 us at tt, 0.73 us at ss_cold and 0.75 us at ff_hot, measured from the comparator's good decision to NBOR on the return from the droop of the function bench (its decks from `signoff sim` on commit 1a3fdf6, run again with these measures added, schematic with the extracted preamp, divider and filters). A falling decision reaches NBOR at once, so a droop is reported within the step response below. A 'good' decision must persist through the delay, so a short false 'good' at the onset of an RF burst never reaches NBOR. NBOR switches a segment of the divider for about 30 mV of hysteresis, and a small capacitor from a buffered copy of NBOR moves the tap by the same step as NBOR switches.
 
-The power-on hold keeps NBOR low until VDD passes about 2.4 V and a hold timer has run out. The reference check keeps NBOR low while VREF is below 0.135 of VDD, and passes only after VREF has stayed above it for about 1 us. The check's level is 0.40 V at 3.0 V and 0.49 V at 3.6 V, so a 0.600 V reference keeps at least 96 mV above it at 3 sigma of mismatch at every corner and supply (reflevel row in the results below). A floating VREF is pulled below the check by the internal sink within 0.28 to 0.97 us (refpass bench, `signoff sim signoff/reuvmon.toml refpass` at the three corners on commit ea4307e, extracted preamp, other cells schematic). The trip follows VREF, and the check catches only a VREF below 0.135 of VDD. VREF must therefore reach 0.600 V before the power-on hold releases NBOR, or rise from the check's level to 0.600 V within the check's pass delay, which is 0.91 us at its shortest (ff_hot, refpass bench of the same runs). A VREF that rises more slowly lowers the trip with it, and NBOR can then report a good rail while the rail is in brown-out.
+The power-on hold keeps NBOR low until VDD passes about 2.4 V and a hold timer has run out. The reference check keeps NBOR low while VREF is below 0.135 of VDD, and passes only after VREF has stayed above it for about 1 us. The check's level is 0.40 V at 3.0 V and 0.49 V at 3.6 V, so a 0.600 V reference keeps at least 96 mV above it at 3 sigma of mismatch at every corner and supply (reflevel row in the results below). A floating VREF is pulled below the check by the internal sink within 0.28 to 0.97 us (refpass bench, `signoff sim signoff/reuvmon.toml refpass` at the three corners on commit ea4307e, extracted preamp, other cells schematic). The trip follows VREF, and the check catches only a VREF below its level, so VREF must therefore reach 0.600 V before the power-on hold releases NBOR, or rise from the check's level to 0.600 V within the check's pass delay, which is 0.91 us at its shortest (ff_hot, refpass bench of the same runs). A VREF that rises more slowly lowers the trip with it, and NBOR can then report a good rail while the rail is in brown-out.
 
 ## Power-down
 
@@ -101,7 +101,7 @@ The closed-loop figures are from the results run above. The plain-pair transisto
 
 The model places the nominal falling trip at 1.1002 V at tt and ss_cold and 1.1007 V at ff_hot, with 29.0, 29.0 and 28.1 mV of hysteresis, from the divider ratio (6/11 in the normal state, 0.5315 in reset) and the offsets of the preamp and comparator. The trip bench reads 1.0986 to 1.0989 V nominal on the transistors. The model leaves out the reference check, whose 0.23 to 0.49 uA sink through the bench's 1 kOhm lowers VREF and so the trip by about 0.5 mV at the pin.
 
-Trip noise is an estimate from .noise, which the model bench prints at each corner (trip_noise_uv): the noise of the preamp and comparator, input-referred at the pin with the pin at the comparator's switching point, over the comparator's bandwidth. No figure is given here. The model bench's printout of the results run was not kept, and the figures of earlier runs were made before the comparator and the bias cell were drawn.
+Trip noise is an estimate from .noise, which the model bench prints at each corner (trip_noise_uv): the noise of the preamp and comparator, input-referred at the pin with the pin at the comparator's switching point, over the comparator's bandwidth. No figure is given here, because the model bench's printout of the results run was not kept; the model notes say why earlier figures are withdrawn too.
 
 ## Mismatch and crossings
 
