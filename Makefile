@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists gds lef picture sim test signoff unit kit clean rf-sweep crossings datasheet
+.PHONY: all netlists gds lef picture sim test signoff unit latchup kit clean rf-sweep crossings datasheet
 
 all: gds netlists sim
 
@@ -133,7 +133,14 @@ datasheet: netlists gds
 
 unit:
 	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
+	@python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install -q klayout
 	python3 -m pytest -q tests
+
+# LU.b part by part on every built layout: the kit's deck, which signoff runs, flags only an N+ diffusion that
+# no substrate tie reaches at all
+latchup: $(CELLS:%=build/gds/%.gds) build/gds/reuvmon.gds
+	@python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install -q klayout
+	python3 layout/latchup.py $^
 
 # The two models configurations run side by side, each on about half of the cores, and the drawn cells' own
 # configurations and the macro run beside them on two more. reuvmon prints as it runs, the other two
@@ -158,7 +165,7 @@ signoff: netlists gds
 	echo "Verdicts:"; grep -h "^SIGNOFF " build/signoff-reuvmon.log build/signoff-reuvmon_io.log build/signoff-drawn.log; \
 	exit $$status
 
-test: netlists gds unit signoff
+test: netlists gds latchup unit signoff
 
 clean:
 	rm -rf build spec

@@ -235,6 +235,11 @@ foreach x [list $col_left $col_right] {
 set y_sources_tie [expr {([dict get $track sources S1N] + [dict get $track sources S2N]) / 2.0}]
 tap n [expr {$col_left - 0.5}] [expr {$y_sources_tie - 0.5}] [expr {$col_right + 0.5}] [expr {$y_sources_tie + 0.5}]
 rail p [expr {$col_left - 0.5}] $y_vss [expr {$col_right + 0.5}]
+# p+ tie across the drain channel, from column to column: the mirror units are 24 um tall, so the VSS
+# rail below alone leaves their upper parts more than 20 um from a substrate tie (LU.b). It runs midway
+# between the OUTP and OUTN tracks, which see it alike.
+set y_drains_tie [expr {([dict get $track drains OUTP] + [dict get $track drains OUTN]) / 2.0}]
+tap p [expr {$col_left - 0.5}] [expr {$y_drains_tie - 0.5}] [expr {$col_right + 0.5}] [expr {$y_drains_tie + 0.5}]
 foreach {key row y} [list tail $tail_row $y_tail degen $degen_row $y_degen input $input_row $y_input mirror $mirror_row $y_mirror] {
     lassign [dict get $row_edges $key] left right
     set h [half $row]

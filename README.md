@@ -127,6 +127,8 @@ The macro is 404.6 x 344.1 um (139200 um2) and is shown in `doc/reuvmon_layout.p
 
 `layout/lef.py` writes the LEF abstract from the built GDS (size, pins with their layers, every metal below TopMetal2 blocked over the outline and TopMetal2 where it is drawn), and `lef/reuvmon.lef` is its committed output, which `make lef` renews. `signoff/macro.toml` checks the LEF against the layout and against a fresh copy, passes DRC and LVS on the whole macro against `spice/reuvmon.spice` without its tap line capacitor, and runs the step and tap rows on the macro's extraction at every corner: 196, 274 and 134 ns, and 99.9, 101.5 and 98.4 % at tt, ss_cold and ff_hot (CI run of commit 2f8ec10, SIGNOFF PASS, extracted layout). The macro's tap bench measures a 10 mV sine at 100 MHz after power-up, because ngspice finds no operating point of the whole macro at ss_cold. `python3 -m model.tapline` reads the tap line from the macro's extraction as its tap net less the divider's, filters' and preamp's own, 108.4 fF less 89.7 fF.
 
+DRC in every configuration runs the kit's KLayout deck, whose LU.b flags only an N+ diffusion that no substrate tie reaches at all. `make latchup` (`layout/latchup.py`, run by `make test`) checks the rest of that rule: each part of every N+ diffusion outside the n-well, in every leaf and the macro, must lie within 20 um of a p+ tie. The preamp's mirror units are 24 um tall, so besides the VSS rail below them a p+ tie crosses the drain channel above them, midway between the OUTP and OUTN tracks.
+
 The planted layout fault `comparator_mirror_diode_swapped` ties the comparator mirror's gate to M4's drain instead of M5's in `layout/comparator.tcl`, and LVS in `signoff/comparator.toml` refuses it.
 
 ## reuvmon_io, the trimmed variant for the 3.3 V I/O rail
@@ -154,10 +156,10 @@ The machine must have the IHP SG13G2 kit under `$PDK_ROOT`, and xschem, ngspice,
 
 ```
 make            # netlists and layouts, then the function and rf benches at tt (and the plain-pair rf bench)
-make test       # netlists, layouts, the project's own tests and signoff run on every configuration
+make test       # netlists, layouts, the latch-up check, the project's own tests and signoff run on every configuration
 ```
 
-`make test` installs pytest where it is missing. `bash .ci/run` also installs make where it is missing, prints `signoff/pending` and runs `make test`.
+`make test` installs pytest and KLayout's Python module where they are missing. `bash .ci/run` also installs make where it is missing, prints `signoff/pending` and runs `make test`.
 
 Longer runs stay outside CI and write their records into `doc/`:
 

@@ -84,6 +84,7 @@ Each entry is a failure met while designing the first cut, with its cause and fi
 - **Gate via pads 0.20 um from the source and drain stripes.** With the generator's own gate vias the metal2 pad over each gate head runs within 0.20 um of the metal2 stripes, where the stubs leave the device (metal2 spacing is 0.21 um). Fix: the units are drawn without gate vias, and the script puts one via and a small pad at the middle of the gate head.
 - **Minimum metal area (M2.d, M3.d, M4.d).** Via pads of 0.3 um square (0.09 um2) failed wherever a pad stood alone, as in the via stacks at the device terminals and beside the capacitors. Fix: every via pad is 0.4 um square.
 - **Latch-up spacing (LU.a).** The degeneration and input rows lay more than 20 um from an n-well tie, because the ties were only the top rail and the two end columns. Fix: an n-well tie strip runs across the source channel.
+- **Latch-up spacing (LU.b).** The upper 5.6 um of the twelve inner mirror units lay more than 20 um from a substrate tie, because the ties were the VSS rail below and the two end columns, and the units are 24 um tall. The kit's deck flags only a diffusion that no tie reaches at all, so DRC passed. Fix: a p+ tie strip runs across the drain channel, midway between the OUTP and OUTN tracks, which each gain 1.2 fF (`signoff run signoff/preamp.toml --only pex` with and without it, extracted layout). With the tie, `signoff sim signoff/reuvmon.toml rf --corner tt` (every leaf extracted) reads +0.20 mV, as in the CI run of 2f8ec10.
 - **Tie columns without contacts (LU.d, LU.d1).** The tap procedure took the corners of a column top-down and drew its contact as a short horizontal bar. Fix: the corners are sorted before the strip is drawn.
 - **Contact spacing (Cnt.b) where the tie columns met the VDD rail.** Fix: the columns abut the rails and keep their contacts 0.5 um clear of the rail contacts, and metal1 joins them.
 - **A failed layout script still exits 0.** Magic reports a Tcl error and quits with status 0. The GDS is written only at the end of the script, so the Makefile checks that the raw GDS exists before the fix-up.
