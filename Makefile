@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists gds lef picture sim test signoff unit latchup kit clean rf-sweep crossings datasheet
+.PHONY: all netlists gds lef picture sim test signoff unit latchup pyklayout kit clean rf-sweep crossings datasheet
 
 all: gds netlists sim
 
@@ -131,15 +131,17 @@ datasheet: netlists gds
 		--step $(DATASHEET)/step/spec/step/tt --powerup $(DATASHEET)/powerup/spec/powerup/tt \
 		--trim $(DATASHEET)/trimstep
 
-unit:
-	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
+# KLayout's Python module, for layout/latchup.py and its tests
+pyklayout:
 	@python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install -q klayout
+
+unit: pyklayout
+	@python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
 # LU.b part by part on every built layout: the kit's deck, which signoff runs, flags only an N+ diffusion that
 # no substrate tie reaches at all
-latchup: $(CELLS:%=build/gds/%.gds) build/gds/reuvmon.gds
-	@python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install -q klayout
+latchup: $(CELLS:%=build/gds/%.gds) build/gds/reuvmon.gds | pyklayout
 	python3 layout/latchup.py $^
 
 # The two models configurations run side by side, each on about half of the cores, and the drawn cells' own
